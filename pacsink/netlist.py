@@ -24,8 +24,9 @@ def render_icell(point):
     return template.render(cell=point["icell"], models=design.ICELL_DEVICES)
 
 
-def render_dummy():
-    return environment().get_template("icell_dummy.spice.j2").render()
+def render_dummy(point):
+    template = environment().get_template("icell_dummy.spice.j2")
+    return template.render(cell=point["icell"], models=design.ICELL_DEVICES)
 
 
 def main(argv=None):
@@ -37,7 +38,7 @@ def main(argv=None):
     point = design.load(args.design)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, text in (("icell", render_icell(point)), ("icell_dummy", render_dummy())):
+    for name, text in (("icell", render_icell(point)), ("icell_dummy", render_dummy(point))):
         target = out / f"{name}.spice"
         target.write_text(text)
         print(f"netlist: {target}")

@@ -58,3 +58,11 @@ def test_netlist_has_every_device_once():
     assert text.count("sg13_lv_nmos") == 4
     assert " m=" not in text
     assert ".subckt icell iout vbias vcasc row_n prev_n col_n dvdd vss" in text
+
+
+def test_dummy_has_the_cell_devices_all_on_vss():
+    text = netlist.render_dummy(POINT)
+    devices = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert len(devices) == 13
+    assert all(fields[1:5] == ["vss"] * 4 for fields in devices)
+    assert ".subckt icell_dummy vss" in text

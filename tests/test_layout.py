@@ -1,0 +1,122 @@
+import copy
+
+import pytest
+
+klayout_db = pytest.importorskip("klayout.db")
+
+from pacsink import design, layout, netlist
+
+METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5"}
+
+
+def large_sink(point):
+    point = copy.deepcopy(point)
+    cell = point["icell"]
+    cell["sink"] = {"w_um": 16.0, "l_um": 3.0, "ng": 2}
+    cell["cancel"] = {"w_um": 8.0, "l_um": 3.0, "ng": 1}
+    cell["switch"] = {"w_um": 6.0, "l_um": 0.45, "ng": 2}
+    return point
+
+
+@pytest.fixture(scope="module")
+def point():
+    return design.load()
+
+
+@pytest.fixture(scope="module")
+def built(point, tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds")
+    layout.build(point, out)
+    return out
+
+
+def read(path):
+    gds = klayout_db.Layout()
+    gds.read(str(path))
+    return gds, gds.top_cells()
+
+
+def labels_on_metal(path):
+    gds, tops = read(path)
+    assert len(tops) == 1
+    top = tops[0]
+    found = {}
+    for index in gds.layer_indexes():
+        info = gds.get_info(index)
+        if info.datatype != layout.TEXT_DATATYPE or info.layer not in METALS:
+            continue
+        metal = klayout_db.Region(top.begin_shapes_rec(gds.layer(info.layer, 0)))
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                spot = klayout_db.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1)
+                if not (metal & klayout_db.Region(spot)).is_empty():
+                    found[shape.text.string] = METALS[info.layer]
+    return found
+
+
+def ports(point):
+    header = next(line for line in netlist.render_icell(point).splitlines() if line.startswith(".subckt icell "))
+    return header.split()[2:]
+
+
+def test_both_cells_written(built):
+    assert (built / "icell.gds").stat().st_size > 0
+    assert (built / "icell_dummy.gds").stat().st_size > 0
+
+
+def test_every_port_labelled_on_metal(point, built):
+    found = labels_on_metal(built / "icell.gds")
+    assert set(ports(point)) <= set(found)
+    assert set(labels_on_metal(built / "icell_dummy.gds")) == {"vss"}
+
+
+def test_track_labels_sit_on_their_tracks(built):
+    found = labels_on_metal(built / "icell.gds")
+    for name in ("vbias", "vcasc", "row_n", "prev_n", "dvdd", "iout", "col_n"):
+        assert found[name] == layout.tracks()[name]["layer"]
+
+
+@pytest.mark.parametrize("variant", ["design point", "large sink"])
+def test_cell_box_is_the_pitch(point, tmp_path, variant):
+    if variant == "large sink":
+        point = large_sink(point)
+    layout.build(point, tmp_path)
+    for name in ("icell", "icell_dummy"):
+        gds, tops = read(tmp_path / f"{name}.gds")
+        box = tops[0].dbbox()
+        assert (box.left, box.bottom) == (0, 0)
+        assert box.right == pytest.approx(layout.WIDTH)
+        assert box.top == pytest.approx(layout.HEIGHT)
+
+
+@pytest.mark.parametrize("value", [None, "8u", True])
+def test_bad_size_is_refused(point, tmp_path, value):
+    broken = copy.deepcopy(point)
+    if value is None:
+        del broken["icell"]["sink"]["w_um"]
+    else:
+        broken["icell"]["sink"]["w_um"] = value
+    with pytest.raises(design.DesignError, match=r"icell\.sink\.w_um"):
+        layout.build(broken, tmp_path)
+    assert not (tmp_path / "icell.gds").exists()
+
+
+def test_missing_device_table_is_refused(point, tmp_path):
+    broken = copy.deepcopy(point)
+    del broken["icell"]["cascode"]
+    with pytest.raises(design.DesignError, match=r"icell\.cascode"):
+        layout.build(broken, tmp_path)
+
+
+def test_sink_taller_than_the_pitch_is_refused(point, tmp_path):
+    broken = copy.deepcopy(point)
+    broken["icell"]["sink"] = {"w_um": 30.0, "l_um": 2.0, "ng": 1}
+    with pytest.raises(layout.LayoutError, match=r"icell\.sink"):
+        layout.build(broken, tmp_path)
+
+
+def test_command_reports_a_bad_design_file(tmp_path, capsys):
+    bad = tmp_path / "point.toml"
+    bad.write_text('[icell.sink]\nw_um = "wide"\n')
+    assert layout.main(["--design", str(bad), "--out", str(tmp_path)]) == 1
+    assert "icell" in capsys.readouterr().err
