@@ -570,10 +570,13 @@ def check_plan(spec, numbers):
     headroom, corners = sink_conditions(spec)
     nominal = corner(spec, "tt")
     hot_tt = stack_conditions(spec)[1][1]
+    fast = corner(spec, "ff_cold")
+    hot_ff = Condition("r4_ff", "ff", spec.temp_range[1], fast.dvdd, fast.avdd)
     vout_min = numbers["vout_min_v"]
     plan = [Check("r3_cold", headroom[0], vout_min)]
     for name, condition, avdd in (("r3_hot", headroom[1], corner(spec, "ss_hot").avdd),
-                                  ("r4_tt_hot", hot_tt, nominal.avdd)):
+                                  ("r4_tt_hot", hot_tt, nominal.avdd),
+                                  ("r4_ff_hot", hot_ff, fast.avdd)):
         sweep, grid, codes = full_sweep(numbers, avdd, nominal.avdd)
         plan.append(Check(name, condition, vout_min, sweep, tuple(grid), tuple(codes), avdd))
     for condition in corners:
@@ -709,7 +712,7 @@ def assemble(spec, numbers, mismatch, fit, guess, candidates, tried, chosen, sta
     # R4
     r4 = {}
     limit = numbers["rcell_min_mohm"]
-    for name, label in (("r3_hot", "r4_ss_hot"), ("r4_tt_hot", "r4_tt_hot")):
+    for name, label in (("r3_hot", "r4_ss_hot"), ("r4_tt_hot", "r4_tt_hot"), ("r4_ff_hot", "r4_ff_hot")):
         check = checks_by_name[name]
         figures = impedance_figures(results[name], check.grid, check.codes, numbers, check.bow_avdd)
         r4[label] = {**where(check.condition, check.vout), **figures, "cascode_vds_v": _sig(results[name]["vds_cascode"]),
@@ -844,6 +847,9 @@ def header(point):
         lines.append("a few hundred ps, so a short spike is left; checks.r1_* give the peak and the kick after 2 ns.")
     if status["r3_headroom"] == "fails":
         lines.append("No sink of acceptable area meets R3 here; the fallback is a level-shifted switch rail (doc/).")
+    if status["r4_rout_at_vout_min"] == "fails":
+        lines.append("R4 at the lowest output fails where the switch is in deep triode (ff, DVDD 1.32 V) and adds")
+        lines.append("no gain, so the sink's ro times one cascode's gain is left; see checks.r4_ff_hot.")
     if status["r4_rout_over_range"] == "fails":
         lines.append("R4 over the whole output range fails: impact ionisation in the cascode lowers the cell's")
         lines.append("output impedance at high output voltage; see checks.r4_* for where and the measured load bow.")
