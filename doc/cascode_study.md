@@ -1,8 +1,12 @@
 # Cascode study of the unit cell
 
-## Design
+## Decision
 
-We recommend a second hv NMOS cascode between the present cascode and iout, with its gate on AVDD. From iout down the output stage becomes:
+The unit cell keeps its single cascode for now. The second cascode described below meets 108 MOhm from 1.3 V up at every corner, but wherever it runs in triode it hangs the lower cascode's drain on iout, so each on cell adds about three times the small-signal capacitance at code 255. The single-pole estimate then puts the full-scale step near 44 ns against the 40 ns settling row, and the C_dac budget of 1.0 pF is broken. The load bow that the 108 MOhm budget stands for is 0.018 to 0.039 LSB with the single cascode at tt and ss_hot. The channel's settling bench will decide between the two stacks, and until then the rows icell_zout_3v3, icell_zout_3v63 and icell_unit_avdd stand on the pending list with the figures of the single cascode.
+
+## Second cascode
+
+The best stack found puts a second hv NMOS cascode between the present cascode and iout, with its gate on AVDD. From iout down the output stage becomes:
 
 | device | instance | W / L (um) | ng | gate | role |
 |---|---|---|---|---|---|
@@ -54,7 +58,7 @@ A lone hv NMOS (W 3.5 um, ng 2, tt, gate set for 7.843 uA at Vds 1 V) shows the 
 
 r_avl falls by a factor of 4 to 10 for each 0.5 V of Vds above 2 V and is lowest at -40 C. A longer channel raises it only three to four times at 3.3 V, far short of the factor of about 18 that 108 MOhm needs. The cure is to keep every device below about 2 V. At 7.843 uA r_avl passes 100 MOhm at 2.0 V for L = 0.5 um even at -40 C.
 
-## Recommended cell
+## Figures of the second cascode
 
 All figures are at AVDD 2.97, 3.3 and 3.63 V with DVDD 1.2 V (tt), 1.08 V (ss) or 1.32 V (ff), and with the output swept from 0.77 V to 3.63 V at every AVDD, which covers the icell_zout row at 3.63 V on the ss corner. Resistances are in MOhm, capacitances in fF. vcasc is vbias + 0.70 V and the upper gate is at AVDD. Compliance is the largest deviation of the current over 1.3 to 3.3 V relative to its value at 3.3 V, and with vbias set for the unit current every cell carries the code 255 current. C is the small-signal capacitance into iout at 1 MHz, the larger of the cell on and off. The load bow is the endpoint INL in LSB of 255 such cells swinging 2.2 V below AVDD. Made by `python3 runvariants.py rec_avdd` and `python3 tables2.py rec_avdd 0.70` (run rec_avdd).
 
@@ -146,6 +150,8 @@ The case is met with the sink at 17.6/3 um (same W/L, four times the area), c1 a
 In the sign-off corners ff pairs with AVDD 3.63 V, whose lowest output is 1.43 V, and there the recommended cell gives at least 163 MOhm. At 125 C the miss needs ff with AVDD below about 3.15 V, where the lowest output falls under 0.95 V.
 
 ## Method and commands
+
+The sweep scripts (runvariants.py, tables.py, tables2.py, checks.py) were run in a working folder outside the repository and are not committed. The two decks in tests/cases/cascode_study/ reproduce the present and the second-cascode cell at tt and 125 C (136.1 MOhm at 0.77 V for the latter).
 
 The decks are our own and use kit models only: `.lib cornerMOShv.lib mos_tt`, `mos_ss` or `mos_ff` with the matching cornerMOSlv section, one thread, ngspice in batch mode with the kit's .spiceinit beside each deck. The cell is the sink stack with the pull-up PMOS as in the start point's deck. The cancelling device and the select logic are left out, since neither is in the output path. vbias is bisected (34 steps) until the cell sinks 7.843 uA with its output at 2.3 V, as in the icell benches, and the cascode gates come from behavioural sources of the testbench. The output is swept from 0.75 V to 3.65 V in 10 mV steps with reltol 1e-10, abstol 1e-16 and vntol 1e-10, and rout is dV/dI by central differences. Every deck also steps the output by plus and minus 10 mV in separate operating points. Below 2 GOhm the two agree within 4.7e-4 in all 36 runs of present and rec_avdd. The figures do not change between reltol 1e-7, 1e-8 and 1e-10 (`python3 checks.py`). The capacitance comes from an AC analysis at 1 MHz with the tolerances relaxed to reltol 1e-6, because with the tight ones the off cell's operating point failed at some outputs.
 
