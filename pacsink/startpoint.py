@@ -862,7 +862,7 @@ def main(argv=None):
     parser.add_argument("--limits", default=str(LIMITS_FILE))
     parser.add_argument("--kit", default=None, help="kit name, default the one in the limits file")
     parser.add_argument("--build", default=str(BUILD))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at a time")
     args = parser.parse_args(argv)
 
     begin = time.monotonic()
