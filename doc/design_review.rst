@@ -1,0 +1,115 @@
+Design review table
+===================
+
+The plan of CSDAC8 was reviewed before any block was built, and the findings R1 to R11 below came out of it. A second reading of the plan and the specification gave the cases S1 to S3. For each finding we keep the failing case, its severity, the fix in the design and the test, run or sign-off row that covers it. A row whose cover is still to be built names the planned bench and has its own row in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Code 0 to 255 at tt. Each sink returns its channel charge to vbias when its drain rises from 0 V, far more than its overlap charge, and the whole matrix kicks vbias by over 100 mV.
+     - high
+     - A cancelling hv NMOS in every cell (gate on vbias, source and drain on the inverted enable), a vbias driver of 1 kOhm or less, vcasc decoupled and driven.
+     - The start point's one-cell kick transient, with its figures in ``checks.r1_*`` of the design point: 3.55 fC per sink at tt without cancellation, and within 0.22 fC of zero with it at all three corners. ``test_kick_charge.py`` compares the 3.55 fC with a DC integration of the sink's gate capacitance (3.56 fC). The kick 2 ns after the edge is at most 3.8 mV, but the peak within the first 0.3 ns (up to 52 mV at turn-off) exceeds the 10 mV budget and stands as ``pacsink:budget:kick_peak``. The settling row on 0 to 255 is ``csdac8:spec:settling``.
+   * - R2
+     - Code 255 to 0 at tt. The cascode conducts below threshold while it charges its own source, so the output tail falls as 1/t and misses 0.5 LSB at 40 ns.
+     - high
+     - An lv PMOS in every cell pulls the cascode's source to DVDD while the cell is off.
+     - The pull-up is in the icell schematic and layout. The one-cell turn-off bench comes with the sizing decks (``pacsink:bench:turnoff_tail``) and the settling row on 255 to 0 with the channel (``csdac8:spec:settling``).
+   * - R3
+     - ss, DVDD 1.08 V. The DVDD-gated switch holds the sink's drain near 0.2 to 0.4 V, so a sink of the first size runs in triode and follows DVDD.
+     - high
+     - The sink is sized for a drain at least 50 mV above its knee at ss, DVDD 1.08 V, -40 and 125 C. The replica is the same cell on the same DVDD. New binding row supply_dvdd. The switch is in the mismatch budget.
+     - The start point's headroom check (``checks.r3_*``: 64.8 mV at -40 C and 53.2 mV at 125 C) and the icell row ``icell_margin`` at every corner and at -40, 27 and 125 C. supply_dvdd waits for the channel (``csdac8:spec:supply_dvdd``).
+   * - R4
+     - Static code sweep into 1 kOhm. Each on cell loses current as the output falls, which bows the endpoint INL by R_L N^2 / (4 R_cell).
+     - high
+     - R_cell of at least 108 MOhm from 0.77 V to 3.63 V at 125 C. Systematic INL split into load bow, ground bow and gradients, 0.4 LSB in all.
+     - The start point's output-impedance checks at tt, ss and ff and 125 C, and the icell rows ``icell_zout_0v77``, ``icell_zout_3v3``, ``icell_zout_3v63`` and ``icell_load_bow``. All but the first miss at some corner and stand on the pending list. See the note on R4 below. inl and linearity_yield wait for the channel.
+   * - R5
+     - ``pacsink size`` with every row a 10% constraint finds no feasible point and writes nothing.
+     - high
+     - Margins in each row's own unit, full_scale an objective, the least infeasible point reported with its violated rows and a non-zero exit.
+     - The search is not written yet (``pacsink:sizing:search``).
+   * - R6
+     - CI on 2 cores. The planned transients and sweeps take 100 to 110 CPU minutes before DRC, LVS and extraction.
+     - high
+     - KLU, warm DC sweeps, ordered transitions, parallel corners, fault copies through needed stages only, stage times printed and tabled.
+     - CI prints every stage's time, and the unit cell's are tabled in the CI figures note (74 s in all on 2 cores). The whole channel's are still to come (``pacsink:cell:csdac8``).
+   * - R7
+     - Halving the cascode length moves the compliance deviation from 0.21% to 0.29% against a 1% row, so that fault would not be caught.
+     - high
+     - Two named faults, one against compliance and one against INL. Whatever is not caught is listed as a miss. The cascode is never weakened.
+     - Not planted yet (``pacsink:fault:cascode_half_compliance``, ``pacsink:fault:cascode_half_inl``).
+   * - R8
+     - Sizing for 95% yield gives a 45% chance that the 30-sample row fails.
+     - medium
+     - Size for 1% failure per sample and hold the behavioural loop to 99%.
+     - The start point's sigma target, tested against a hand calculation (``test_sigma_target_by_hand``: 2.308%). The linearity_yield row and the behavioural loop wait for the channel.
+   * - R9
+     - A slow tail moves a settling reference taken from the end of the window.
+     - medium
+     - The band is centred on the DC value of the target code, from an operating point in the same bench, after a long hold.
+     - Not written yet (``pacsink:own:settling_measurement``).
+   * - R10
+     - full_scale at the locked corners. The rppd spread with temperature alone spans more than the row allows.
+     - medium
+     - Arithmetic corrected. full_scale is expected to end out of reach after three attempts, and full_scale_trimmed is the constraint.
+     - ``csdac8:spec:full_scale`` and ``csdac8:spec:full_scale_trimmed`` wait for the channel and the Vbias generator.
+   * - R11
+     - Up-carry 239 to 240. Each row-encoder output drives two rows, so a late edge briefly drops the lower row's cells.
+     - medium
+     - Row drivers sized for two rows, row and column edges balanced.
+     - Waits for the encoders (``pacsink:cell:thermo15``).
+
+Note on R4
+----------
+
+The budget of 108 MOhm per cell from 0.77 V to 3.63 V at 125 C was derived from a load bow of R_L N^2 / (4 R_cell) with an impedance that does not depend on voltage. The kit's hv NMOS does not behave that way. Above about 2.8 V output the cascode holds nearly 3 V and its avalanche current, which leaves through the bulk and bypasses the stack's gain, sets the impedance at 6 to 16 MOhm. Below that the single cascode gives 110 to 525 MOhm at 0.77 V, except at ff with DVDD 1.32 V, where the switch is in deep triode and 28 MOhm is left at 125 C. The cascode study of the unit cell tried a longer or wider cascode, a second cascode on a rail that tracks vbias and a second cascode on AVDD. The second cascode meets the budget from 1.3 V up at every corner, but it triples the small-signal capacitance on iout at code 255, which is estimated to move the full-scale step past the 40 ns settling row. We keep the single cascode. The load bow measured on the extracted cell is 0.018 to 0.039 LSB at tt and ss_hot and 0.10 LSB at the locked ff_cold point (-40 C), against the 0.15 LSB share. It reaches 0.151 LSB at ff and 125 C. The missed rows stand on the pending list with their figures until the channel's settling bench decides between the two stacks.
+
+Cases of the second review
+--------------------------
+
+The second review read the plan and the specification without simulating. We ran the shortest simulation that shows each case where a built block allows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - No bench tests start-up or loop stability. A start-up device too weak at ss and -40 C still lets every DC bench find the live state, and a replica loop that rings at setting 0 or 7 still has a valid operating point.
+     - high
+     - The Vbias generator gets a transient bench that ramps the supplies from zero at all 8 settings, every process corner and -40, 27 and 125 C. The code 255 current must reach its DC value and stay there without ringing.
+     - Not built yet. The rule is written into the generator's requirements below, and the bench stands as ``pacsink:bench:vbias_startup``.
+   * - S2
+     - Only the trim and quiescent benches change the setting, so linearity, settling, supply and compliance run at setting 4. At ss_hot that is 1.78 mA, while the trimmed part runs at setting 6 or 7 and 1.96 to 2.05 mA, with less headroom.
+     - medium
+     - The linearity, settling, supply and compliance benches run at the setting that trim selects at each process corner as well as at setting 4, and report the worse figure.
+     - For the unit cell, already handled: the icell benches servo vbias to the unit current of a 2.0 mA channel at every corner and hold the output impedance down to 0.77 V, which is the output at 2.2 mA and AVDD 2.97 V. The channel benches are not built yet, and the rule stands as ``pacsink:bench:trim_setting``.
+   * - S3
+     - AVDD up with DVDD at 0 V. The replica switch has no gate drive, so the loop drives vbias and vcasc towards AVDD, every cascode turns on, and the output current flows through the lv PMOS pull-ups' drain junctions into the DVDD rail.
+     - high
+     - An AVDD-domain circuit in the Vbias generator holds vbias and vcasc at vss until DVDD is valid. Both supply orders and DVDD held at 0 V are simulated.
+     - Shown on the extracted unit cell by the ``icell_order`` bench: with vbias and vcasc at AVDD, 8.8 to 12.2 uA per cell flows into dvdd at every corner (2.2 to 3.1 mA for 255 cells). With both held at 0 V it stays below 0.3 nA, which the rows ``icell_hold_dvdd`` and ``icell_hold_iout`` hold at 1 nA. The hold circuit is not built yet and stands as ``pacsink:bench:dvdd_off_hold``.
+
+Requirements carried to blocks not built yet
+--------------------------------------------
+
+- The Vbias generator has a start-up circuit that brings the reference up from an AVDD ramp of 0 to 3.3 V in 1 us and in 1 ms at ss and -40 C, and its replica loop is stable with the whole vbias line as load at every setting and corner (S1).
+- The Vbias generator holds vbias and vcasc at vss while DVDD is below its valid level, in both supply orders (S3).
+- The channel's linearity, settling, supply and compliance benches run at setting 4 and at the trimmed setting of each process corner, and report the worse (S2).
+- The vbias line carries 10.0 pF of sink gates at the present sink size (``sizing.vbias_line_gate_pf`` in the design point), not the 4.5 pF of the plan, so the driver needs an output resistance near 450 Ohm for the same time constant.

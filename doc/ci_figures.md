@@ -1,0 +1,33 @@
+# CI figures
+
+The unit cell is the only built cell, so these figures cover the start point, its netlists and layouts, the tests and a sign-off of icell and icell_dummy. They come from two runs of `bash .ci/run` on clean clones of the same commit with an empty HOME, one on all 8 cores of this machine and one restricted to 2 of them with `taskset -c 6,7`, the core count a later CI machine may have.
+
+## Stage times
+
+| stage | 8 cores | 2 cores |
+|---|---|---|
+| system packages | 0 s | 0 s |
+| python packages (already installed) | 5 s | 6 s |
+| start point (529 ngspice runs) | 21 s | 50 s |
+| netlists | 0 s | 0 s |
+| layouts | 1 s | 1 s |
+| benches (rendering) | 0 s | 0 s |
+| tests | 2 s | 3 s |
+| signoff | 6 s | 14 s |
+| total | 35 s | 74 s |
+
+On a new machine the python packages stage also downloads numpy, scipy, pymoo, optuna and their dependencies, which this machine already held. The sign-off's DRC takes about 5 s of its time, and the 90 runs of the unit-cell benches (10 rows, 3 corners, 3 temperatures) about 4 s on 8 cores.
+
+## Unit cell
+
+| figure | value |
+|---|---|
+| site (width x height) | 20.0 um x 20.0 um |
+| area | 400 um2 (the stretch bound is 416 um2 per cell site) |
+| extracted devices | 14 (13 in the schematic, the cascode's two fingers extracted apart) |
+| extracted resistors | 83 (parasitics = "rc") |
+| extracted capacitors | 159 |
+| wiring capacitance | 65.3 fF in all (signoff's icell.wiring_fF) |
+| iout wiring | 2.56 fF, of which 2.1 fF is the cell's 20 um of Metal4 collector |
+
+The resistor and capacitor counts were read from the netlist that signoff's pex wrote in the 2-core run (the 8-core run gave the same). The wiring figures come from the layout note's extraction with parasitics = "c".
