@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan of CSDAC8 was reviewed before any block was built, and the findings R1 to R11 below came out of it. A second reading of the plan and the specification gave the cases S1 to S3. For each finding we keep the failing case, its severity, the fix in the design and the test, run or sign-off row that covers it. A row whose cover is still to be built names the planned bench and has its own row in ``signoff/pending``.
+The findings R1 to R11 below come from the design review of the plan, held before any block was built. A second reading of the plan and the specification gave the cases S1 to S3. For each finding we keep the failing case, its severity, the fix in the design and the test, run or sign-off row that covers it. A row whose cover is still to be built names the planned bench and has its own row in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------

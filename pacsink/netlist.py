@@ -1,6 +1,7 @@
 """Netlists rendered from the design point."""
 
 import argparse
+import sys
 from pathlib import Path
 
 import jinja2
@@ -35,14 +36,19 @@ def main(argv=None):
     parser.add_argument("--out", default=str(BUILD))
     args = parser.parse_args(argv)
 
-    point = design.load(args.design)
+    try:
+        point = design.load(args.design)
+    except design.DesignError as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name, text in (("icell", render_icell(point)), ("icell_dummy", render_dummy(point))):
         target = out / f"{name}.spice"
         target.write_text(text)
         print(f"netlist: {target}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
