@@ -147,6 +147,8 @@ At ff and DVDD 1.32 V the switch runs in deep triode (Vds about 50 to 110 mV) an
 
 The case is met with the sink at 17.6/3 um (same W/L, four times the area), c1 at 10/2 um ng 2 and vcasc = 2 vbias, with c2 on AVDD (run sinkfix_s17.6x3_c1_10x2_2vb). The lowest impedance over 0.77 to 3.63 V is then 155, 245 and 123 MOhm at 125 C (tt, ss, ff), and at least 111 MOhm at every corner and temperature. The worst load bow is 0.044 LSB and the sink's headroom 50.1 mV. It costs a sink of 52.8 um2, about four times the vbias line capacitance (the design point gives 10.04 pF of sink gates) with a cancelling device scaled to match, a vcasc generator of two stacked diodes, and a small-signal capacitance of 7.5 to 8.1 fF at 1.3 V and up to 37 fF at 0.77 V. We don't recommend it without the settling and kick benches. Keeping the sink and moving only to 17.6/3 um (run sinkfix_s17.6x3_vb70) gives 55 MOhm at ff 125 C.
 
+We also let the start point's own search require 108 MOhm at 0.77 V at ff and 125 C, beside tt and ss, by adding that condition to its cascode choice in a working copy (not committed). None of its 8 sink candidates, from 7/1.5 um to 60.3/1 um with switches of 4 and 8 um, met it with the cascodes of its list (L of 0.5 and 0.7 um) and vcasc = vbias plus 0.50 to 0.85 V. The run took 78 s for 1361 ngspice runs.
+
 In the sign-off corners ff pairs with AVDD 3.63 V, whose lowest output is 1.43 V, and there the recommended cell gives at least 163 MOhm. At 125 C the miss needs ff with AVDD below about 3.15 V, where the lowest output falls under 0.95 V.
 
 ## Method and commands
