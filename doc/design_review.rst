@@ -112,4 +112,4 @@ Requirements carried to blocks not built yet
 - The Vbias generator has a start-up circuit that brings the reference up from an AVDD ramp of 0 to 3.3 V in 1 us and in 1 ms at ss and -40 C, and its replica loop is stable with the whole vbias line as load at every setting and corner (S1).
 - The Vbias generator holds vbias and vcasc at vss while DVDD is below its valid level, in both supply orders (S3).
 - The channel's linearity, settling, supply and compliance benches run at setting 4 and at the trimmed setting of each process corner, and report the worse (S2).
-- The vbias line carries 10.0 pF of sink gates at the present sink size (``sizing.vbias_line_gate_pf`` in the design point), not the 4.5 pF of the plan, so the driver needs an output resistance near 450 Ohm for the same time constant.
+- The vbias line carries 12.1 pF of sink gates with their overlaps at the present sink size (``sizing.vbias_line_gate_pf`` in the design point), not the 4.5 pF of the plan, so the driver needs an output resistance near 370 Ohm for the same time constant. The cancelling devices load the line as well and are not counted yet.

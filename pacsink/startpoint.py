@@ -58,7 +58,7 @@ SIZING_OFFSET_V = 0.65
 
 CELL_FIGURES = (
     "vbias_v", "vcasc_v", "vsink_v", "vncas_v", "ids_sink", "icell", "gm_sink", "gds_sink",
-    "vdss_sink", "cgg_sink", "gm_switch", "vdss_switch", "vds_switch", "gm_cascode",
+    "vdss_sink", "cgg_sink", "cgsol_sink", "cgdol_sink", "gm_switch", "vdss_switch", "vds_switch", "gm_cascode",
     "vdss_cascode", "vds_cascode", "cdd_cascode", "cjd_cascode", "cgdol_cascode",
     "headroom_v",
 )
@@ -815,7 +815,9 @@ def assemble(spec, numbers, mismatch, fit, guess, candidates, tried, chosen, sta
         "sink_area_max_um2": _sig(numbers["sink_area_max_um2"]),
         "cascode_options_ok": stack_ok,
         "cancel_secant_um_fc": [[_sig(w), _sig(q * 1e15)] for w, q in secant],
-        "vbias_line_gate_pf": _sig((tt_result["cgg_sink"]) * SITES * 1e12),
+        "vbias_line_intrinsic_pf": _sig(tt_result["cgg_sink"] * SITES * 1e12),
+        "vbias_line_gate_pf": _sig((tt_result["cgg_sink"] + tt_result["cgsol_sink"] + tt_result["cgdol_sink"])
+                                   * SITES * 1e12),
     }
     if not candidates:
         status["r3_headroom"] = "fails"

@@ -125,7 +125,7 @@ def numbers(spec):
 def sound_result(check):
     result = {
         "vbias_v": 0.76, "vcasc_v": 1.46, "vsink_v": 0.27, "vncas_v": 0.55, "ids_sink": 7.843e-6,
-        "icell": 7.843e-6, "gm_sink": 7.843e-5, "gds_sink": 5e-7, "vdss_sink": 0.20, "cgg_sink": 3.5e-14,
+        "icell": 7.843e-6, "gm_sink": 7.843e-5, "gds_sink": 5e-7, "vdss_sink": 0.20, "cgg_sink": 3.5e-14, "cgsol_sink": 3.5e-15, "cgdol_sink": 3.5e-15,
         "gm_switch": 1e-4, "vdss_switch": 0.15, "vds_switch": 0.2, "gm_cascode": 1e-4, "vdss_cascode": 0.15,
         "vds_cascode": 0.2, "cdd_cascode": 1e-17, "cjd_cascode": 6e-16, "cgdol_cascode": 1e-15,
         "headroom_v": 0.07, "sens_sink": 10.0, "sens_switch": 0.0, "sens_cascode": 0.0,

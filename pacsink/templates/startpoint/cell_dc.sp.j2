@@ -50,6 +50,8 @@ let gds_sink = @n.xmsink.nsg13_hv_nmos[gds]
 let vdss_sink = @n.xmsink.nsg13_hv_nmos[vdss]
 let vth_sink = @n.xmsink.nsg13_hv_nmos[vth]
 let cgg_sink = @n.xmsink.nsg13_hv_nmos[cgg]
+let cgsol_sink = @n.xmsink.nsg13_hv_nmos[cgsol]
+let cgdol_sink = @n.xmsink.nsg13_hv_nmos[cgdol]
 let gm_switch = @n.xmswitch.nsg13_hv_nmos[gm]
 let vdss_switch = @n.xmswitch.nsg13_hv_nmos[vdss]
 let vds_switch = @n.xmswitch.nsg13_hv_nmos[vds]
@@ -61,7 +63,7 @@ let cgdol_cascode = @n.xmcascode.nsg13_hv_nmos[cgdol]
 let cdd_cascode = @n.xmcascode.nsg13_hv_nmos[cdd]
 let icell = i(vsense)
 let headroom_v = vsink_v - vdss_sink
-print vbias_v vcasc_v vsink_v vncas_v ids_sink icell gm_sink gds_sink vdss_sink vth_sink cgg_sink
+print vbias_v vcasc_v vsink_v vncas_v ids_sink icell gm_sink gds_sink vdss_sink vth_sink cgg_sink cgsol_sink cgdol_sink
 print gm_switch vdss_switch vds_switch gm_cascode vdss_cascode vds_cascode cdd_cascode cjd_cascode cgdol_cascode headroom_v
 set vbias_hold = "$&vbias_v"
 alter rx 1e-3

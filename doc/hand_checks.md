@@ -1,0 +1,75 @@
+# Hand checks of the start point
+
+The start point writes three kinds of figure that the sign-off does not simulate again and that no other test recomputes: the capacitance one cell puts on iout, the gate capacitance of the vbias line, and the square-law fit of the hv NMOS. We compare each with a hand calculation from the kit's model parameters at one point of the design. The comparison must be tight enough to catch a factor of 2 or a swapped edge or sense. The design is the current design point (sink 8.8/1.5 um, cascode 3.5/0.5 um with ng = 2, all `sg13_hv_nmos`).
+
+Design-point figures come from `python3 -m pacsink.startpoint` (`make startpoint`), which writes design/csdac8.toml. Hand figures and the kit runs below come from `python3 -m pytest -s tests/test_hand_checks.py`. The file runs three single-device or single-cell operating points on the kit and takes under 1 s on one core.
+
+Every kit parameter is read from the model files (`sg13g2_hv_nmos_psp` in sg13g2_moshv_parm.lib, its corner multipliers in cornerMOShv.lib, the subcircuit defaults in sg13g2_moshv_mod.lib). The oxide figures use the reader of tests/test_kick_charge.py.
+
+## Per-cell iout capacitance
+
+The start point computes the iout capacitance of a cell as `cjd + cgdol + max(cdd, 0)` of the cascode, from the operating point of its one-cell DC deck (`iout_cap()` in pacsink/startpoint.py, figures `cjd_cascode`, `cgdol_cascode` and `cdd_cascode` of templates/startpoint/cell_dc.sp.j2). It is worst at `r4_ff_hot` (ff, 125 C, DVDD 1.32 V, iout at 0.77 V), where `checks.iout_cap.worst_ff` is 1.88 fF against the 2 fF budget. `checks.r3_cold` and `checks.r3_hot` give the figure at ss, -40 C and 125 C.
+
+**Drain geometry.** The cascode's drain is the shared middle diffusion of its two fingers. The kit's pre-layout drain for even ng is W/ng wide and z2 = 0.38 um long, so
+
+    AD = 1.75 um x 0.38 um = 0.665 um2
+    PD = 2 (1.75 + 0.38) um = 4.26 um
+
+which are the figures of the drawn cell in doc/icell_layout.md. The model runs with swjuncap = 3, which takes the gate edge (2 x 1.75 = 3.5 um) out of PD, so 0.76 um of the perimeter is STI edge.
+
+**Junction.** JUNCAP2 has three components, each C = Cjor x size x (Vbir / (Vbi(T) + Vr))^P, where Vbi(T) follows from Vbir at trj = 21 C with the Varshni bandgap of the model.
+
+| component | Cjor at tt | Vbir (V) | P | Vbi at 125 C (V) | factor at Vr = 0.77 V, 125 C |
+|---|---|---|---|---|---|
+| bottom | 0.8586 fF/um2 | 0.7437 | 0.2742 | 0.537 | 0.857 |
+| STI edge | 0.0246 fF/um | 1.597 | 0.1657 | 1.760 | 0.927 |
+| gate edge | 0.0138 fF/um | 0.6629 | 0.1451 | 0.745 | 0.887 |
+
+At ff every Cjor is 0.92 of its tt value. The drain sits at the output voltage against the grounded substrate, so it is reverse biased by 0.77 V, and the junction falls from 0.635 fF at 0 V to 0.506 fF there (bottom 0.450, STI edge 0.016, gate edge 0.040). At higher outputs it falls further, so 0.77 V is the worst case.
+
+**Overlap.** The overlap oxide is toxovo = 7.4256 nm (x 0.96 at ff) with epsroxo 3.9, and lov is 63.87 nm, which gives 0.297 fF per um of width at tt and 0.309 fF/um at ff. Over W = 3.5 um that is 1.083 fF at ff. PSP adds the outer fringe capacitance to cgdol, with cfrw = 1.2e-16/ng F per um of finger width, so 0.21 fF for the cascode. The gate sits at 1.34 V and the drain at 0.77 V, so the n+ overlap is accumulated and we take the full oxide capacitance.
+
+| point | junction (fF) | overlap + fringe (fF) | hand (fF) | design point (fF) | apart |
+|---|---|---|---|---|---|
+| `r4_ff_hot`, ff 125 C (worst) | 0.506 | 1.293 | 1.798 | 1.88 | +4.5% |
+| `r3_cold`, ss -40 C | 0.564 | 1.210 | 1.773 | 1.799 | +1.5% |
+| `r3_hot`, ss 125 C | 0.593 | 1.210 | 1.803 | 1.851 | +2.7% |
+
+The same deck run again at `r4_ff_hot` splits the figure into cjd 0.508 fF (+0.6% from the hand junction), cgdol 1.215 fF (-6.0% from the hand overlap and fringe) and cdd 0.156 fF, and sums to 1.879 fF. The hand total has no cdd, because the channel's drain charge does not move with the drain in saturation. Here the cascode sits at the edge of saturation (vds 0.199 V against vdss 0.194 V), so cdd is not zero, and it accounts for the rest of the difference. The overlap runs 6% below the oxide figure, because PSP takes it over a finger width 30 nm narrower than drawn (wot and dwq) and because the n+ overlap is not fully accumulated with 0.57 V between gate and drain.
+
+The bound is 10%. Taking the outer source junction (1.19 um2, 8.36 um) in place of the drain's gives 2.24 fF, so the design-point total lies 16% below it and the kit's cjd 46% below the source junction alone. A junction left out on either side puts the two 24% or 45% apart. All of these fail.
+
+## Vbias line gate capacitance
+
+`sizing.vbias_line_intrinsic_pf` is the `cgg` of the sink in the start point's tt run (`sigma_tt`: tt, 27 C, DVDD 1.2 V, iout 1.3 V), times the 288 sites of the matrix. It reads 10.04 pF. `sizing.vbias_line_gate_pf` adds the overlaps `cgsol` and `cgdol` and reads 12.08 pF.
+
+The hand estimate takes Cox = 3.9 e0 / 7.4256 nm = 4.650 fF/um2, so Cox W L = 61.38 fF for the 8.8/1.5 um sink. In saturation the channel holds 2/3 of that, 40.92 fF, and 288 sinks give 11.79 pF. The design-point figure is 14.8% below this. The sink runs in moderate inversion (gm/Id = 10.1 per volt), where the inversion charge is not yet fully formed, so its intrinsic gate capacitance is 0.566 Cox W L in a kit operating point at bias.vbias_v. The same sink at Vgs = 2 V gives 0.679 Cox W L, 1.8% above 2/3, which confirms that the square-law figure is the strong-inversion limit. The bound is 30%, which still catches Cox W L in place of 2/3 of it (+50%).
+
+The hand estimate with overlaps does not agree as well, and the reason is in the figure rather than in the hand calculation. PSP's `cgg` is the intrinsic gate capacitance only, while the overlap and the outer fringe are reported apart as `cgsol` and `cgdol`, and the gate-bulk overlap is not reported at all. The line also charges those.
+
+| per sink | hand (fF) | kit at bias.vbias_v (fF) |
+|---|---|---|
+| intrinsic | 40.92 (2/3 Cox W L) | 34.73 (cgg) |
+| source and drain overlap with fringe | 2 x 8.8 um x (0.297 + 0.12) fF/um = 7.34 | 7.02 (cgsol + cgdol), -4.3% |
+| gate-bulk overlap | 0.2522 fF/um x 1.5 um = 0.38 | not reported, hand figure used |
+| line of 288 sinks | 14.01 pF | 12.13 pF |
+
+The line therefore carries about 12.1 pF of sink gates, 21% more than the intrinsic 10.04 pF. After this comparison the start point was changed to report both, the intrinsic part as `sizing.vbias_line_intrinsic_pf` (which the test checks) and the sum with the overlaps as `sizing.vbias_line_gate_pf` (12.08 pF, without the gate-bulk overlap).
+
+## Square-law fit
+
+`kit.fit` gives VT = 0.5919 V and k' = 94.59 uA/V2 for the hv NMOS of W/L = 2/2 um at Vds = 1 V, tt and 27 C. The start point fits the square root of the drain current from a DC sweep over Vgs 0.85 to 1.15 V (templates/startpoint/fit.sp.j2). At Vgs = 1.0 V the square law gives
+
+    Id = k'/2 (W/L) (Vgs - VT)^2 = 47.30 uA/V2 x (0.4081 V)^2 = 7.877 uA
+
+A fresh operating point of the same device at Vgs = 1.0 V and Vds = 1.0 V (tests/cases/handcheck/fit_point.sp.j2) gives 7.809 uA, 0.9% below the hand figure. The bound is 10%, which is 20 mV of VT at this overdrive and catches k' taken as mu Cox without its factor of 1/2 (or with it twice).
+
+## Summary
+
+| figure | hand | design point or kit | apart | bound |
+|---|---|---|---|---|
+| iout capacitance, worst (ff, 125 C, 0.77 V) | 1.798 fF | 1.88 fF | +4.5% | 10% |
+| vbias line gate capacitance, intrinsic | 11.79 pF | 10.04 pF | -14.8% | 30% |
+| square-law current at Vgs 1.0 V, Vds 1.0 V | 7.877 uA | 7.809 uA (kit) | -0.9% | 10% |
+
+Each comparison fails when the figure lies past its bound on either side, when it has the opposite sign, and when the figure, its run or the kit parameter it needs is missing or not a number. The junction check also refuses a forward-biased drain, an odd finger count (a drain at the device edge) and a model whose swjuncap or swjunasym would change the split of the perimeter.
