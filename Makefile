@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/csdac8.toml
-STAMP := build/.installed
+STAMP := build/.installed$(subst /,_,$(PYTHON))
 
 .PHONY: all install design startpoint netlists layouts benches signoff test lock pending clean
 
