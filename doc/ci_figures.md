@@ -16,7 +16,7 @@ The unit cell is the only built cell, so these figures cover the start point, it
 | signoff | 6 s | 14 s |
 | total | 35 s | 74 s |
 
-On a new machine the python packages stage also downloads numpy, scipy, pymoo, optuna and their dependencies, which this machine already held. The sign-off's DRC takes about 5 s of its time, and the 90 runs of the unit-cell benches (10 rows, 3 corners, 3 temperatures) about 4 s on 8 cores.
+On a new machine the python packages stage also downloads numpy, scipy, pymoo, optuna and their dependencies, which this machine already held. Installing them into an empty virtual environment and running the tests there (`make test PYTHON=VENV/bin/python`) took 34 s. The sign-off's DRC takes about 5 s of its time, and the 90 runs of the unit-cell benches (10 rows, 3 corners, 3 temperatures) about 4 s on 8 cores.
 
 ## Unit cell
 
