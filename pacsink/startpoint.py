@@ -428,6 +428,12 @@ def stack_conditions(spec):
     return headroom, [headroom[1], hot]
 
 
+def bow_condition(spec):
+    """The load bow is worst at ff and 125 C, where the switch adds no gain."""
+    fast = corner(spec, "ff_cold")
+    return Condition("bow_ff", "ff", spec.temp_range[1], fast.dvdd, fast.avdd)
+
+
 def choose_cascode(bench, spec, numbers, candidate, guess):
     """Cascode and vcasc offset with the largest worst margin at the lowest output voltage."""
     headroom, impedance = stack_conditions(spec)
@@ -436,15 +442,21 @@ def choose_cascode(bench, spec, numbers, candidate, guess):
     vout = numbers["vout_min_v"]
     sweep = {"start": round(vout - 0.05, 3), "stop": round(vout + 0.05, 3), "low": vout - 0.02,
              "high": vout + 0.02, "finds": [("rout_low_ohm", "rout", vout)]}
+    bow = bow_condition(spec)
+    bow_sweep, _, codes = full_sweep(numbers, bow.avdd, corner(spec, "tt").avdd)
     jobs, index = [], []
     for cascode in CASCODES_UM:
         cell = make_cell((candidate["sink_w"], candidate["sink_l"]), (candidate["switch_w"], HV_L_MIN_UM), cascode)
         for offset in OFFSETS_V:
+            prefix = f"stack/l{candidate['sink_l']:g}_sw{candidate['switch_w']:g}_c{cascode[0]:g}x{cascode[1]:g}" \
+                     f"n{cascode[2]}_o{offset:.2f}"
             for key, condition in conditions.items():
-                name = f"stack/l{candidate['sink_l']:g}_sw{candidate['switch_w']:g}_c{cascode[0]:g}x{cascode[1]:g}" \
-                       f"n{cascode[2]}_o{offset:.2f}_{key}"
-                jobs.append(cell_job(bench, name, cell, condition, vout, offset, current, guess, sweep=sweep))
+                jobs.append(cell_job(bench, f"{prefix}_{key}", cell, condition, vout, offset, current, guess,
+                                     sweep=sweep))
                 index.append((cascode, offset, key))
+            jobs.append(cell_job(bench, f"{prefix}_bow_{bow.key}", cell, bow, vout, offset, current, guess,
+                                 sweep=bow_sweep))
+            index.append((cascode, offset, "bow"))
     results = checked(bench.run(jobs), jobs, current)
     table = {}
     for (cascode, offset, key), result in zip(index, results):
@@ -452,6 +464,7 @@ def choose_cascode(bench, spec, numbers, candidate, guess):
 
     options = []
     for (cascode, offset), runs in table.items():
+        bow_lsb = load_bow(runs.pop("bow"), codes)
         headroom_v = min(runs[c.key]["headroom_v"] for c in headroom)
         saturation_v = min(runs[key]["vds_cascode"] - runs[key]["vdss_cascode"] for key in runs)
         rout = min(runs[c.key]["rout_low_ohm"] for c in impedance)
@@ -461,9 +474,10 @@ def choose_cascode(bench, spec, numbers, candidate, guess):
             saturation_v / SATURATION_SCALE_V,
             rout / (numbers["rcell_min_mohm"] * 1e6) - 1,
             1 - cap / IOUT_CAP_MAX_F,
+            1 - bow_lsb / LOAD_BOW_LSB,
         ]
         options.append({"cascode": cascode, "offset": offset, "headroom_v": headroom_v,
-                        "saturation_v": saturation_v, "rout_ohm": rout, "cap_f": cap,
+                        "saturation_v": saturation_v, "rout_ohm": rout, "cap_f": cap, "bow_lsb": bow_lsb,
                         "ok": min(margins) >= 0, "worst_margin": min(margins)})
     best = max(options, key=lambda option: option["worst_margin"])
     return best, best["ok"]
@@ -571,7 +585,7 @@ def check_plan(spec, numbers):
     nominal = corner(spec, "tt")
     hot_tt = stack_conditions(spec)[1][1]
     fast = corner(spec, "ff_cold")
-    hot_ff = Condition("r4_ff", "ff", spec.temp_range[1], fast.dvdd, fast.avdd)
+    hot_ff = bow_condition(spec)
     vout_min = numbers["vout_min_v"]
     plan = [Check("r3_cold", headroom[0], vout_min)]
     for name, condition, avdd in (("r3_hot", headroom[1], corner(spec, "ss_hot").avdd),
