@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import jinja2
 import pytest
 
-from pacsink import design, ngspice
+from pacsink import ngspice
 from pacsink import kit as kits
 from pacsink import startpoint as sp
 from test_kick_charge import ChargeError, _evaluate, corner_params, oxide, subcircuit_defaults
@@ -263,16 +263,6 @@ def check_fit(point, kit_current_a, vgs=FIT_VGS):
 
 
 # KIT RUNS
-@pytest.fixture(scope="module")
-def kit():
-    return kits.open_kit()
-
-
-@pytest.fixture(scope="module")
-def point():
-    return design.load()
-
-
 @pytest.fixture(scope="module")
 def fit_run(point, kit, tmp_path_factory):
     fit = fit_figures(point)

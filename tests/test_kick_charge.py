@@ -185,16 +185,6 @@ def hand_estimate(point, oxide_values, vd_on, temp_c=27.0):
 
 # KIT RUN
 @pytest.fixture(scope="module")
-def kit():
-    return kits.open_kit()
-
-
-@pytest.fixture(scope="module")
-def point():
-    return design.load()
-
-
-@pytest.fixture(scope="module")
 def second(point, kit, tmp_path_factory):
     entry = transient_entry(point)
     begin = time.monotonic()

@@ -9,11 +9,6 @@ FIXTURES = TESTS / "fixtures"
 CASES = TESTS / "cases"
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return kits.open_kit()
-
-
 def test_fixture_copy_reads_as_the_kit_file(kit):
     copy = kits.read_mismatch(FIXTURES / "sg13g2_moshv_mismatch.lib", kit.mismatch_model_library("hv"))
     assert copy == kits.hv_nmos_mismatch(kit)

@@ -19,11 +19,6 @@ def large_sink(point):
 
 
 @pytest.fixture(scope="module")
-def point():
-    return design.load()
-
-
-@pytest.fixture(scope="module")
 def built(point, tmp_path_factory):
     out = tmp_path_factory.mktemp("gds")
     layout.build(point, out)

@@ -1,6 +1,5 @@
 import pytest
 
-from pacsink import kit as kits
 from pacsink import ngspice
 
 DECK = """* runner test
@@ -14,11 +13,6 @@ print current
 .endc
 .end
 """
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kits.open_kit()
 
 
 def test_figures_are_read(kit, tmp_path):
