@@ -7,14 +7,14 @@ The unit cell is the only built cell, so these figures cover the start point, it
 | stage | 8 cores | 2 cores |
 |---|---|---|
 | system packages | 0 s | 0 s |
-| python packages (already installed) | 5 s | 6 s |
-| start point (529 ngspice runs) | 21 s | 50 s |
+| python packages (already installed) | 7 s | 6 s |
+| start point (593 ngspice runs) | 29 s | 66 s |
 | netlists | 0 s | 0 s |
 | layouts | 1 s | 1 s |
 | benches (rendering) | 0 s | 0 s |
-| tests | 2 s | 3 s |
-| signoff | 6 s | 14 s |
-| total | 35 s | 74 s |
+| tests (159) | 6 s | 5 s |
+| signoff | 7 s | 19 s |
+| total | 50 s | 97 s |
 
 On a new machine the python packages stage also downloads numpy, scipy, pymoo, optuna and their dependencies, which this machine already held. Installing them into an empty virtual environment and running the tests there (`make test PYTHON=VENV/bin/python`) took 34 s. The sign-off's DRC takes about 5 s of its time, and the 90 runs of the unit-cell benches (10 rows, 3 corners, 3 temperatures) about 4 s on 8 cores.
 
