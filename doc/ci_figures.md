@@ -1,6 +1,6 @@
 # CI figures
 
-The unit cell is the only built cell, so these figures cover the start point, its netlists and layouts, the tests and a sign-off of icell and icell_dummy. They come from two runs of `bash .ci/run` on clean clones of the same commit with an empty HOME, one on all 8 cores of this machine and one restricted to 2 of them with `taskset -c 6,7`, the core count a later CI machine may have.
+The unit cell is the only built cell, so these figures cover the start point, its netlists and layouts, the tests and a sign-off of icell and icell_dummy. They come from two runs of `bash .ci/run` on clean clones of commit 6d50663 with an empty HOME, one on all 8 cores of this machine and one restricted to 2 of them with `taskset -c 6,7`, the core count a later CI machine may have.
 
 ## Stage times
 
