@@ -44,7 +44,7 @@ Findings of the first review
      - CI on 2 cores. The planned transients and sweeps take 100 to 110 CPU minutes before DRC, LVS and extraction.
      - high
      - KLU, warm DC sweeps, ordered transitions, parallel corners, fault copies through needed stages only, stage times printed and tabled.
-     - CI prints every stage's time, and the unit cell's are tabled in the CI figures note (74 s in all on 2 cores). The whole channel's are still to come (``pacsink:cell:csdac8``).
+     - CI prints every stage's time, and the unit cell's are tabled in the CI figures note (97 s in all on 2 cores). The whole channel's are still to come (``pacsink:cell:csdac8``).
    * - R7
      - Halving the cascode length moves the compliance deviation from 0.21% to 0.29% against a 1% row, so that fault would not be caught.
      - high
