@@ -1,5 +1,7 @@
-"""Paths, corner names and mismatch coefficients of the IHP SG13G2 kit."""
+"""Paths, corner names, model parameters and mismatch coefficients of the IHP SG13G2 kit."""
 
+import ast
+import operator
 import os
 import re
 from dataclasses import dataclass
@@ -7,6 +9,8 @@ from pathlib import Path
 
 KIT_NAME = "ihp-sg13g2"
 HV_NMOS = "sg13_hv_nmos"
+HV_NMOS_MODEL = "sg13g2_hv_nmos_psp"
+EPSILON_0 = 8.8541878128e-12
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 # libraries that set the MOS corner, by device family
@@ -178,3 +182,73 @@ def read_mismatch(path, model_path, prefix="sg13g2_hv_nmos", device=HV_NMOS):
 
 def hv_nmos_mismatch(kit):
     return read_mismatch(kit.mismatch_library("hv"), kit.mismatch_model_library("hv"))
+
+
+# MODEL PARAMETERS
+_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+              ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+def evaluate(text, names, what):
+    """A model-file expression of numbers and known parameter names, as a float."""
+    def walk(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id.lower() in names:
+            return names[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](walk(node.operand))
+        raise KitError(f"{what} = {text!r}: cannot evaluate {ast.dump(node)}")
+
+    try:
+        return walk(ast.parse(text.strip().strip("'"), mode="eval").body)
+    except SyntaxError:
+        raise KitError(f"{what} = {text!r} is not an expression") from None
+
+
+def corner_params(path, process):
+    """The .param values of one mos_PROCESS section of a corner library."""
+    text = Path(path).read_text()
+    section = re.search(rf"^\.lib\s+mos_{process}\s*$(.*?)^\.endl", text, flags=re.MULTILINE | re.DOTALL | re.I)
+    if not section:
+        raise KitError(f"{path}: no section mos_{process}")
+    pairs = re.findall(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)", section.group(1), flags=re.MULTILINE | re.I)
+    return {name.lower(): float(value) for name, value in pairs}
+
+
+def subcircuit_defaults(path, device=HV_NMOS):
+    """The parameter defaults on the continuation lines of a device's .subckt header."""
+    text = Path(path).read_text()
+    header = re.search(rf"^\.subckt\s+{device}\b.*?\n((?:\+.*\n)*)", text, flags=re.MULTILINE | re.I)
+    if not header:
+        raise KitError(f"{path}: no subcircuit {device}")
+    return {name.lower(): value for name, value in re.findall(r"(\w+)=(\S+)", header.group(1))}
+
+
+def model_parameters(parm_path, corner_path, model_path, process, keys, ng=None, model=HV_NMOS_MODEL):
+    """Parameters of a MOS model card, evaluated at one process corner (and finger count)."""
+    text = Path(parm_path).read_text()
+    block = re.search(rf"^\.model\s+{model}\s.*\n((?:\+.*\n)*)", text, flags=re.MULTILINE | re.I)
+    if not block:
+        raise KitError(f"{parm_path}: no model {model}")
+    raw = {name.lower(): value for name, value in re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", block.group(1))}
+    names = dict(corner_params(corner_path, process))
+    names["pre_layout"] = evaluate(subcircuit_defaults(model_path)["pre_layout"], {}, "pre_layout")
+    if ng is not None:
+        names["ng"] = float(ng)
+    values = {}
+    for key in keys:
+        if key not in raw:
+            raise KitError(f"{parm_path}: {model} has no {key}")
+        values[key] = evaluate(raw[key], names, f"{model}.{key}")
+    return values
+
+
+def oxide(parm_path, corner_path, model_path, process="tt"):
+    """Gate and overlap oxide capacitance per area, and overlap length, of the hv NMOS."""
+    values = model_parameters(parm_path, corner_path, model_path, process, ("toxo", "toxovo", "epsroxo", "lov"))
+    permittivity = values["epsroxo"] * EPSILON_0
+    return {"cox_f_m2": permittivity / values["toxo"], "cov_f_m2": permittivity / values["toxovo"],
+            "lov_m": values["lov"], "toxo_m": values["toxo"]}

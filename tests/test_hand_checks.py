@@ -11,10 +11,8 @@ import pytest
 from pacsink import ngspice
 from pacsink import kit as kits
 from pacsink import startpoint as sp
-from test_kick_charge import ChargeError, _evaluate, corner_params, oxide, subcircuit_defaults
 
 CASES = Path(__file__).resolve().parent / "cases" / "handcheck"
-MODEL = "sg13g2_hv_nmos_psp"
 SITES = 16 * 18
 KELVIN = 273.15
 BOLTZMANN_EV = 8.617333262e-5
@@ -87,24 +85,12 @@ def render(template, **values):
 # KIT PARAMETERS
 def read_model(parm_path, corner_path, model_path, process, ng, keys=MODEL_KEYS):
     """Parameters of the hv NMOS PSP model, evaluated at one process corner and finger count."""
-    text = Path(parm_path).read_text()
-    block = re.search(rf"^\.model\s+{MODEL}\s.*\n((?:\+.*\n)*)", text, flags=re.MULTILINE | re.I)
-    if not block:
-        raise HandCheckError(f"{parm_path}: no model {MODEL}")
-    raw = {name.lower(): value for name, value in re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", block.group(1))}
-    defaults = subcircuit_defaults(model_path)
-    names = dict(corner_params(corner_path, process))
-    names["pre_layout"] = _evaluate(defaults["pre_layout"], {}, "pre_layout")
-    names["ng"] = float(ng)
-    values = {}
-    for key in keys:
-        if key not in raw:
-            raise HandCheckError(f"{parm_path}: {MODEL} has no {key}")
-        values[key] = _evaluate(raw[key], names, f"{MODEL}.{key}")
+    values = kits.model_parameters(parm_path, corner_path, model_path, process, keys, ng=ng)
+    defaults = kits.subcircuit_defaults(model_path)
     for key in ("z1", "z2"):
         if key not in defaults:
             raise HandCheckError(f"{model_path}: {kits.HV_NMOS} has no default {key}")
-        values[f"{key}_m"] = _evaluate(defaults[key], {}, key)
+        values[f"{key}_m"] = kits.evaluate(defaults[key], {}, key)
     return values
 
 
@@ -112,7 +98,7 @@ def read_model(parm_path, corner_path, model_path, process, ng, keys=MODEL_KEYS)
 def hv_nmos(kit, process, ng):
     models = kit.models
     files = (models / "sg13g2_moshv_parm.lib", models / "cornerMOShv.lib", models / "sg13g2_moshv_mod.lib")
-    return {**read_model(*files, process, ng), **oxide(*files, process)}
+    return {**read_model(*files, process, ng), **kits.oxide(*files, process)}
 
 
 # IOUT CAPACITANCE
@@ -143,7 +129,7 @@ def junction(params, geometry, reverse_v, temp_c):
     # PD holds the gate edge only under swjuncap 3, and the drain takes the source's values only
     # under swjunasym 0; either change makes the split below wrong.
     if params["swjuncap"] != 3 or params["swjunasym"] != 0:
-        raise HandCheckError(f"{MODEL}: swjuncap {params['swjuncap']:g} and swjunasym {params['swjunasym']:g}, "
+        raise HandCheckError(f"{kits.HV_NMOS_MODEL}: swjuncap {params['swjuncap']:g} and swjunasym {params['swjunasym']:g}, "
                              "not 3 and 0")
     reverse_v = _number(reverse_v, "drain reverse bias")
     if reverse_v < 0:
@@ -544,7 +530,7 @@ def _model_copy(kit, tmp_path, pattern, replacement):
 
 def test_model_without_the_bottom_junction_fails(kit, tmp_path):
     files = _model_copy(kit, tmp_path, r"\bcjorbot\s*=\s*'[^']*'", "")
-    with pytest.raises(HandCheckError, match="has no cjorbot"):
+    with pytest.raises(kits.KitError, match="has no cjorbot"):
         read_model(*files, "tt", 2)
 
 
@@ -558,6 +544,6 @@ def test_model_with_another_junction_geometry_fails(point, kit, tmp_path):
 
 def test_unknown_corner_fails(kit):
     models = kit.models
-    with pytest.raises(ChargeError, match="no section mos_nokit"):
+    with pytest.raises(kits.KitError, match="no section mos_nokit"):
         read_model(models / "sg13g2_moshv_parm.lib", models / "cornerMOShv.lib", models / "sg13g2_moshv_mod.lib",
                    "nokit", 2)

@@ -1,7 +1,4 @@
-import ast
 import math
-import operator
-import re
 import time
 from pathlib import Path
 
@@ -17,9 +14,7 @@ TOLERANCE = 0.35  # catches a factor of 2 either way
 CONVENTION_TOLERANCE = 0.01
 SWEEP_POINTS = 80
 AC_FREQUENCY_HZ = 1e3
-EPSILON_0 = 8.8541878128e-12
 BOLTZMANN_EV = 8.617333262e-5
-MODEL = "sg13g2_hv_nmos_psp"
 FIGURES = ("vd_on", "q_returned", "q_overlap", "sweep_end_v", "cgd_total_zero", "cgd_total_on",
            "dqg_dvd_zero", "dqg_dvd_on")
 
@@ -101,64 +96,6 @@ def compare(transient_fc, dc_fc, tolerance=TOLERANCE):
 
 
 # HAND ESTIMATE
-_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
-              ast.USub: operator.neg, ast.UAdd: operator.pos}
-
-
-def _evaluate(text, names, what):
-    def walk(node):
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.Name) and node.id.lower() in names:
-            return names[node.id.lower()]
-        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
-            return _OPERATORS[type(node.op)](walk(node.left), walk(node.right))
-        if isinstance(node, ast.UnaryOp) and type(node.op) in _OPERATORS:
-            return _OPERATORS[type(node.op)](walk(node.operand))
-        raise ChargeError(f"{what} = {text!r}: cannot evaluate {ast.dump(node)}")
-
-    try:
-        return walk(ast.parse(text.strip().strip("'"), mode="eval").body)
-    except SyntaxError:
-        raise ChargeError(f"{what} = {text!r} is not an expression") from None
-
-
-def corner_params(path, process):
-    text = Path(path).read_text()
-    section = re.search(rf"^\.lib\s+mos_{process}\s*$(.*?)^\.endl", text, flags=re.MULTILINE | re.DOTALL | re.I)
-    if not section:
-        raise ChargeError(f"{path}: no section mos_{process}")
-    pairs = re.findall(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)", section.group(1), flags=re.MULTILINE | re.I)
-    return {name.lower(): float(value) for name, value in pairs}
-
-
-def subcircuit_defaults(path, device=kits.HV_NMOS):
-    text = Path(path).read_text()
-    header = re.search(rf"^\.subckt\s+{device}\b.*?\n((?:\+.*\n)*)", text, flags=re.MULTILINE | re.I)
-    if not header:
-        raise ChargeError(f"{path}: no subcircuit {device}")
-    return {name.lower(): value for name, value in re.findall(r"(\w+)=(\S+)", header.group(1))}
-
-
-def oxide(parm_path, corner_path, model_path, process="tt"):
-    """Gate and overlap oxide capacitance per area and overlap length of the hv NMOS, from the kit."""
-    text = Path(parm_path).read_text()
-    block = re.search(rf"^\.model\s+{MODEL}\s.*\n((?:\+.*\n)*)", text, flags=re.MULTILINE | re.I)
-    if not block:
-        raise ChargeError(f"{parm_path}: no model {MODEL}")
-    params = {name.lower(): value for name, value in re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", block.group(1))}
-    names = dict(corner_params(corner_path, process))
-    names["pre_layout"] = _evaluate(subcircuit_defaults(model_path)["pre_layout"], {}, "pre_layout")
-    values = {}
-    for key in ("toxo", "toxovo", "epsroxo", "lov"):
-        if key not in params:
-            raise ChargeError(f"{parm_path}: {MODEL} has no {key}")
-        values[key] = _evaluate(params[key], names, f"{MODEL}.{key}")
-    permittivity = values["epsroxo"] * EPSILON_0
-    return {"cox_f_m2": permittivity / values["toxo"], "cov_f_m2": permittivity / values["toxovo"],
-            "lov_m": values["lov"], "toxo_m": values["toxo"]}
-
-
 def hand_estimate(point, oxide_values, vd_on, temp_c=27.0):
     """Square-law and EKV channel charge between 0 V and saturation, plus the drain overlap, in fC."""
     sink = point["icell"]["sink"]
@@ -216,7 +153,7 @@ def test_charge_leaves_the_gate_on_turn_on(second):
 def test_hand_estimate_has_the_order_of_magnitude(point, kit, second):
     _, figures = second
     models = kit.models
-    estimate = hand_estimate(point, oxide(models / "sg13g2_moshv_parm.lib", models / "cornerMOShv.lib",
+    estimate = hand_estimate(point, kits.oxide(models / "sg13g2_moshv_parm.lib", models / "cornerMOShv.lib",
                                           models / "sg13g2_moshv_mod.lib"), figures["vd_on_v"])
     print(f"\nCox {estimate['cox_ff_um2']:.4g} fF/um2, overdrive {estimate['overdrive_v']:.4g} V, "
           f"square law {estimate['square_law_fc']:.4g} fC, EKV {estimate['moderate_fc']:.4g} fC, "
@@ -286,11 +223,11 @@ def test_design_point_without_vbias_fails(point):
 
 def test_kit_model_without_gate_oxide_fails(kit):
     models = kit.models
-    with pytest.raises(ChargeError, match="has no toxo"):
-        oxide(CASES / "moshv_parm_no_toxo.lib", models / "cornerMOShv.lib", models / "sg13g2_moshv_mod.lib")
+    with pytest.raises(kits.KitError, match="has no toxo"):
+        kits.oxide(CASES / "moshv_parm_no_toxo.lib", models / "cornerMOShv.lib", models / "sg13g2_moshv_mod.lib")
 
 
 def test_unknown_corner_parameter_fails(kit):
     models = kit.models
-    with pytest.raises(ChargeError, match="cannot evaluate"):
-        oxide(models / "sg13g2_moshv_parm.lib", CASES / "corner_no_toxo.lib", models / "sg13g2_moshv_mod.lib")
+    with pytest.raises(kits.KitError, match="cannot evaluate"):
+        kits.oxide(models / "sg13g2_moshv_parm.lib", CASES / "corner_no_toxo.lib", models / "sg13g2_moshv_mod.lib")
