@@ -7,14 +7,17 @@ from pathlib import Path
 import jinja2
 
 from pacsink import design
+from pacsink import startpoint
 
 TEMPLATES = Path(__file__).resolve().parent / "templates" / "benches"
 BUILD = design.ROOT / "build" / "benches"
 
 BENCHES = ("icell_unit", "icell_zout", "icell_margin", "icell_off", "icell_order", "icell_zcheck")
 
-UNIT_CURRENT_A = 2.0e-3 / 255
-AVDD_MAX_V = 3.63
+# unit current, load and output range from the locked limits, as the start point takes them
+SPEC = startpoint.budget(startpoint.read_specification())
+UNIT_CURRENT_A = SPEC["unit_current_ua"] * 1e-6
+AVDD_MAX_V = SPEC["vout_max_v"]
 
 # vbias servo
 SERVO_VOUT_V = 2.3
@@ -27,8 +30,8 @@ SERVO_TOLERANCE = 1e-4  # relative to the unit current
 SOLVER = {"reltol": 1e-7}
 
 ZOUT_STEP_V = 0.01
-ZOUT_POINTS_V = (0.77, 3.3, 3.63)
-LOAD_OHM = 1e3
+ZOUT_POINTS_V = (round(SPEC["vout_min_v"], 3), 3.3, AVDD_MAX_V)
+LOAD_OHM = startpoint.LOAD_R
 
 ORDER_LOAD_OHM = 255 * LOAD_OHM  # the cell's share of the load
 
