@@ -1,39 +1,55 @@
-PYTHON ?= python3
 CONFIG := signoff/csdac8.toml
-STAMP := build/.installed$(subst /,_,$(PYTHON))
+
+# PYTHON ENVIRONMENT
+# Every target runs in a virtual environment of its own under build/, made from the first
+# interpreter that fits requires-python, so nothing is installed into the system's Python.
+# PYTHON=... on the command line picks the base interpreter instead.
+ifeq ($(origin PYTHON),command line)
+VENV := build/venv$(subst /,_,$(PYTHON))
+else
+VENV := build/venv
+endif
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+base_found = $(shell sh tools/find-python pyproject.toml $(if $(filter command line,$(origin PYTHON)),$(PYTHON)))
+base_python = $(if $(filter /%,$(firstword $(base_found))),$(base_found),$(error $(base_found)))
+export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 .PHONY: all install design startpoint netlists layouts benches signoff test lock pending clean
 
 all: signoff
 
-$(STAMP): pyproject.toml
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
-	@mkdir -p build && touch $@
+$(STAMP): pyproject.toml tools/find-python
+	test -x $(PY) || $(base_python) -m venv $(VENV)
+	@mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp $(PY) -m pip install --quiet -e '.[test]'
+	@touch $@
 
 install: $(STAMP)
 
 # start point rebuilt into build/ and compared with the committed one by signoff
 design: $(STAMP)
-	$(PYTHON) -m pacsink.startpoint --out build/design/csdac8.toml
+	$(PY) -m pacsink.startpoint --out build/design/csdac8.toml
 
 # rewrites the committed design point
 startpoint: $(STAMP)
-	$(PYTHON) -m pacsink.startpoint --out design/csdac8.toml
+	$(PY) -m pacsink.startpoint --out design/csdac8.toml
 
 netlists: $(STAMP)
-	$(PYTHON) -m pacsink.netlist
+	$(PY) -m pacsink.netlist
 
 layouts: $(STAMP)
-	$(PYTHON) -m pacsink.layout
+	$(PY) -m pacsink.layout
 
 benches: $(STAMP)
-	$(PYTHON) -m pacsink.benches
+	$(PY) -m pacsink.benches
 
 signoff: design netlists layouts benches
 	signoff run $(CONFIG)
 
 test: $(STAMP)
-	$(PYTHON) -m pytest -q
+	$(PY) -m pytest -q
 
 # copy of the locked specification
 lock:
