@@ -3,7 +3,9 @@ CONFIG := signoff/csdac8.toml
 # PYTHON ENVIRONMENT
 # Every target runs in a virtual environment of its own under build/, made from the first
 # interpreter that fits requires-python, so nothing is installed into the system's Python.
-# PYTHON=... on the command line picks the base interpreter instead.
+# PYTHON=... on the command line picks the base interpreter instead. pip runs `rustc --version`
+# for its user agent, and rustup's proxy then writes its settings to RUSTUP_HOME, so that and
+# every temporary file of the install are kept in build/.
 ifeq ($(origin PYTHON),command line)
 VENV := build/venv$(subst /,_,$(PYTHON))
 else
@@ -21,9 +23,9 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 all: signoff
 
 $(STAMP): pyproject.toml tools/find-python
-	test -x $(PY) || $(base_python) -m venv $(VENV)
 	@mkdir -p build/tmp
-	TMPDIR=$(CURDIR)/build/tmp $(PY) -m pip install --quiet -e '.[test]'
+	test -x $(PY) || TMPDIR=$(CURDIR)/build/tmp RUSTUP_HOME=$(CURDIR)/build/rustup $(base_python) -m venv $(VENV)
+	TMPDIR=$(CURDIR)/build/tmp RUSTUP_HOME=$(CURDIR)/build/rustup $(PY) -m pip install --quiet -e '.[test]'
 	@touch $@
 
 install: $(STAMP)
