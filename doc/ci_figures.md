@@ -31,3 +31,19 @@ On a new machine the python packages stage also downloads numpy, scipy, pymoo, o
 | iout wiring | 2.56 fF, of which 2.1 fF is the cell's 20 um of Metal4 collector |
 
 The resistor and capacitor counts were read from the netlist that signoff's pex wrote in the 2-core run (the 8-core run gave the same). The wiring figures come from the layout note's extraction with parasitics = "c".
+
+## Set-up on the distribution's Python
+
+The Makefile now makes its own environment in build/venv from the first Python 3.11 on PATH. Two runs of `bash .ci/run` on clean clones of commit e724f87, each with an empty HOME and `CI=true`, ran at the same time on the 8 cores of this machine, so their times are longer than a lone run's.
+
+| stage | `env -i PATH=/usr/local/bin:/usr/bin:/bin` | ordinary PATH |
+|---|---|---|
+| interpreter chosen | /usr/bin/python3.11 (python3 is 3.13) | pyenv's python3.11 (3.11.7) |
+| python packages (new venv, every package downloaded) | 36 s | 47 s |
+| start point | 43 s | 41 s |
+| netlists, layouts, benches | 1 s | 2 s |
+| tests | 6 s (170 passed) | 6 s (170 passed) |
+| signoff | 9 s | 8 s |
+| total | 96 s | 104 s |
+
+Both ended with SIGNOFF OPEN and exit 0, and both HOME folders were still empty afterwards. An strace of `make install` on a third clone showed no file written outside the clone. pip runs `rustc --version` for its user agent, and on the ordinary PATH that is rustup's proxy, which writes its settings under RUSTUP_HOME, so the install points RUSTUP_HOME and TMPDIR into build/.
