@@ -32,11 +32,11 @@ install: $(STAMP)
 
 # start point rebuilt into build/ and compared with the committed one by signoff
 design: $(STAMP)
-	$(PY) -m pacsink.startpoint --out build/design/csdac8.toml
+	$(PY) -m pacsink.startpoint --out build/design/startpoint.toml
 
 # rewrites the committed design point
 startpoint: $(STAMP)
-	$(PY) -m pacsink.startpoint --out design/csdac8.toml
+	$(PY) -m pacsink.startpoint --out design/startpoint.toml
 
 netlists: $(STAMP)
 	$(PY) -m pacsink.netlist

@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN_FILE = ROOT / "design" / "csdac8.toml"
+STARTPOINT_FILE = ROOT / "design" / "startpoint.toml"
 
 # device groups of the unit cell and the kit model each one uses
 ICELL_DEVICES = {

@@ -874,7 +874,7 @@ def header(point):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pacsink.startpoint")
-    parser.add_argument("--out", default=str(design.DESIGN_FILE))
+    parser.add_argument("--out", default=str(design.STARTPOINT_FILE))
     parser.add_argument("--limits", default=str(LIMITS_FILE))
     parser.add_argument("--kit", default=None, help="kit name, default the one in the limits file")
     parser.add_argument("--build", default=str(BUILD))

@@ -11,4 +11,4 @@ def kit():
 
 @pytest.fixture(scope="module")
 def point():
-    return design.load()
+    return design.load(design.STARTPOINT_FILE)
