@@ -227,6 +227,40 @@ class Device:
         return list(range(1, len(self.stripes), 2))
 
 
+HV_ROW = ("cancel", "sink", "switch", "cascode")
+HV_GAPS = {"cascode": 0.7, "switch": 0.6, "sink": 0.5}  # Activ gap to the next device on the left
+FINGER_MIN = 0.6
+
+
+def hv_fit(cell):
+    """Place the hv row against the right edge and return the room left: the row's slack and each
+    device's finger slack under the track its gate riser climbs to, in um (negative does not fit)."""
+    track = tracks()
+    x = {}
+    left = WIDTH - 0.8
+    for name in reversed(HV_ROW):
+        left -= _activ_width(cell[name])
+        x[name] = left
+        left -= HV_GAPS.get(name, 0.0)
+    en_n_x = snap(x["cancel"] - 0.5)
+    row_slack = en_n_x - CUT_PAD / 2 - (SPINE + M1_WIDE_SPACE)
+    # A gate strip must stay below the track its riser climbs to.
+    ceiling = {
+        "cancel": _centre(track["vbias"]),
+        "sink": _centre(track["vbias"]),
+        "switch": track["vss_a"]["low"] - 0.21 - JOG / 2 - 2 * (JOG + 0.21),
+        "cascode": _centre(track["vcasc"]),
+    }
+    fingers = {name: ceiling[name] - 0.18 - HV_BOTTOM - _finger(cell[name]) for name in HV_ROW}
+    return {
+        "x": x,
+        "row_slack_um": row_slack,
+        "finger_slack_um": fingers,
+        "row_width_um": WIDTH - 0.8 - x["cancel"],
+        "finger_max_um": max(_finger(cell[name]) for name in HV_ROW),
+    }
+
+
 def _activ_width(size):
     return 0.3 + int(size["ng"]) * (size["l_um"] + 0.38)
 
@@ -495,30 +529,20 @@ def _draw(layout, cell, point, dummy, lv_left):
     logic = Logic(canvas, cell_sizes, track, dummy, lv_left)
 
     # HV DEVICES
-    sizes = {name: cell_sizes[name] for name in ("cancel", "sink", "switch", "cascode")}
+    sizes = {name: cell_sizes[name] for name in HV_ROW}
+    fit = hv_fit(cell_sizes)
     for name, size in sizes.items():
-        if _finger(size) < 0.6:
-            raise LayoutError(f"icell.{name}: finger width {_finger(size):.3g} um is under the 0.6 um the wiring needs")
-    right = WIDTH - 0.8
-    x_cascode = right - _activ_width(sizes["cascode"])
-    x_switch = x_cascode - 0.7 - _activ_width(sizes["switch"])
-    x_sink = x_switch - 0.6 - _activ_width(sizes["sink"])
-    x_cancel = x_sink - 0.5 - _activ_width(sizes["cancel"])
-    en_n_x = snap(x_cancel - 0.5)
-    if en_n_x - CUT_PAD / 2 < SPINE + M1_WIDE_SPACE - 1e-9:
-        need = SPINE + M1_WIDE_SPACE + CUT_PAD / 2 - en_n_x
-        raise LayoutError(f"hv devices are {need:.2f} um too wide for the {WIDTH} um pitch")
-    # A gate strip must stay below the track its riser climbs to.
-    ceiling = {
-        "cancel": _centre(track["vbias"]),
-        "sink": _centre(track["vbias"]),
-        "switch": track["vss_a"]["low"] - 0.21 - JOG / 2 - 2 * (JOG + 0.21),
-        "cascode": _centre(track["vcasc"]),
-    }
+        if _finger(size) < FINGER_MIN:
+            raise LayoutError(f"icell.{name}: finger width {_finger(size):.3g} um is under the {FINGER_MIN} um the wiring needs")
+    if fit["row_slack_um"] < -1e-9:
+        raise LayoutError(f"hv devices are {-fit['row_slack_um']:.2f} um too wide for the {WIDTH} um pitch")
     for name, size in sizes.items():
-        highest = ceiling[name] - 0.18 - HV_BOTTOM
-        if _finger(size) > highest + 1e-9:
+        if fit["finger_slack_um"][name] < -1e-9:
+            highest = _finger(size) + fit["finger_slack_um"][name]
             raise LayoutError(f"icell.{name}: finger width {_finger(size):.3g} um exceeds the {highest:.2f} um the pitch leaves")
+    x = fit["x"]
+    x_cancel, x_sink, x_switch, x_cascode = x["cancel"], x["sink"], x["switch"], x["cascode"]
+    en_n_x = snap(x_cancel - 0.5)
 
     cancel = Device(canvas, "nmosHV", sizes["cancel"], x_cancel, HV_BOTTOM)
     sink = Device(canvas, "nmosHV", sizes["sink"], x_sink, HV_BOTTOM)

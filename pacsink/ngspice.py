@@ -1,10 +1,13 @@
 """Batch ngspice runs, one folder and one thread each."""
 
+import hashlib
+import json
 import math
 import os
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -32,8 +35,41 @@ class Job:
     name: str
     deck: str
     figures: tuple = ()
+    post: object = None  # post(folder, figures) -> more figures, read from files the deck wrote
+    post_name: str = ""  # names the post step in the cache key
     folder: Path = None
     result: dict = field(default_factory=dict)
+    cached: bool = False
+
+
+class Cache:
+    """Figures of finished runs, keyed by the rendered deck, the figures asked for and the kit's set-up."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def key(self, job, kit):
+        text = "\n".join([job.deck, ",".join(job.figures), job.post_name, kit.spiceinit.read_text()])
+        return hashlib.sha256(text.encode()).hexdigest()
+
+    def get(self, job, kit):
+        path = self.folder / f"{self.key(job, kit)}.json"
+        if not path.is_file():
+            return None
+        try:
+            stored = json.loads(path.read_text())
+        except json.JSONDecodeError:
+            return None
+        if stored.get("deck") != job.deck or not isinstance(stored.get("figures"), dict):
+            return None
+        return stored["figures"]
+
+    def put(self, job, kit, figures):
+        path = self.folder / f"{self.key(job, kit)}.json"
+        partial = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.part")
+        partial.write_text(json.dumps({"name": job.name, "deck": job.deck, "figures": figures}))
+        partial.replace(path)
 
 
 def environment(subfolder=None):
@@ -120,15 +156,62 @@ def run(deck, folder, kit, figures=(), timeout=TIMEOUT_S):
     return result
 
 
-def run_many(jobs, root, kit, workers=None):
-    """Run jobs in parallel folders under root; any failure fails the lot."""
+def run_job(job, folder, kit):
+    """Run one job in a fresh folder, then its post step; no cache."""
+    job.folder = Path(folder)
+    result = run(job.deck, job.folder, kit, job.figures)
+    if job.post is not None:
+        extra = job.post(job.folder, dict(result))
+        for name, value in extra.items():
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                raise SimulationError(f"{job.folder}: post figure {name} = {value!r} is not a number")
+        result.update(extra)
+    job.result = result
+    job.cached = False
+    return job
+
+
+def run_many(jobs, root, kit, workers=None, cache=None, progress=None):
+    """Run jobs in parallel folders under root; any failure fails the lot.
+
+    With a cache, a job whose deck ran before takes the stored figures. progress(done, total, cached)
+    is called after every job."""
     workers = workers or os.cpu_count() or 1
     root = Path(root)
+    jobs = list(jobs)
+    names = [job.name for job in jobs]
+    if len(set(names)) != len(names):
+        raise SimulationError("two jobs of one batch share a run folder name")
+    lock = threading.Lock()
+    count = {"done": 0, "cached": 0}
 
     def one(job):
-        job.folder = root / job.name
-        job.result = run(job.deck, job.folder, kit, job.figures)
+        stored = cache.get(job, kit) if cache is not None else None
+        if stored is not None:
+            job.result, job.cached, job.folder = stored, True, None
+        else:
+            run_job(job, root / job.name, kit)
+            if cache is not None:
+                cache.put(job, kit, job.result)
+        with lock:
+            count["done"] += 1
+            count["cached"] += job.cached
+            if progress is not None:
+                progress(count["done"], len(jobs), count["cached"])
         return job
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, jobs))
+
+
+def progress_printer(label, log=print, steps=10):
+    """A progress callback that prints about `steps` lines a batch, for batches of 20 jobs or more."""
+
+    def report(done, total, cached):
+        if total < 20:
+            return
+        every = max(1, total // steps)
+        if done % every == 0 or done == total:
+            log(f"{label}: {done} of {total} runs done, {cached} from the cache")
+
+    return report

@@ -50,3 +50,63 @@ def test_missing_binary_fails(kit, tmp_path, monkeypatch):
 
 def test_parse_keeps_text_values():
     assert ngspice.parse("a = 1.0e-3\nb = failed\nnot a figure\n") == {"a": 1e-3, "b": "failed"}
+
+
+# CACHE AND POST STEP
+def test_cache_reuses_the_same_deck(kit, tmp_path):
+    cache = ngspice.Cache(tmp_path / "cache")
+    first = ngspice.run_many([ngspice.Job("a", DECK.format(extra=""), ("current",))], tmp_path / "runs", kit, 1, cache)
+    second = ngspice.run_many([ngspice.Job("b", DECK.format(extra=""), ("current",))], tmp_path / "runs", kit, 1, cache)
+    assert not first[0].cached and second[0].cached
+    assert second[0].result == first[0].result
+    assert not (tmp_path / "runs" / "b").exists()
+
+
+def test_cache_misses_a_changed_deck(kit, tmp_path):
+    cache = ngspice.Cache(tmp_path / "cache")
+    ngspice.run_many([ngspice.Job("a", DECK.format(extra=""), ("current",))], tmp_path / "runs", kit, 1, cache)
+    changed = DECK.format(extra="").replace("1.5", "1.6")
+    done = ngspice.run_many([ngspice.Job("a", changed, ("current",))], tmp_path / "runs", kit, 1, cache)
+    assert not done[0].cached
+    assert done[0].result["current"] == pytest.approx(1.6e-3)
+
+
+def test_garbled_cache_entry_runs_again(kit, tmp_path):
+    cache = ngspice.Cache(tmp_path / "cache")
+    job = ngspice.Job("a", DECK.format(extra=""), ("current",))
+    (tmp_path / "cache" / f"{cache.key(job, kit)}.json").write_text("{not json")
+    done = ngspice.run_many([job], tmp_path / "runs", kit, 1, cache)
+    assert not done[0].cached and done[0].result["current"] == pytest.approx(1.5e-3)
+
+
+def test_post_figures_are_kept_and_cached(kit, tmp_path):
+    cache = ngspice.Cache(tmp_path / "cache")
+
+    def double(folder, figures):
+        return {"twice": 2 * figures["current"]}
+
+    jobs = [ngspice.Job("a", DECK.format(extra=""), ("current",), double, "double")]
+    ngspice.run_many(jobs, tmp_path / "runs", kit, 1, cache)
+    again = ngspice.run_many([ngspice.Job("b", DECK.format(extra=""), ("current",), double, "double")],
+                             tmp_path / "runs", kit, 1, cache)
+    assert again[0].cached and again[0].result["twice"] == pytest.approx(3e-3)
+
+
+def test_post_figure_that_is_no_number_fails(kit, tmp_path):
+    job = ngspice.Job("a", DECK.format(extra=""), ("current",), lambda folder, figures: {"bad": float("nan")}, "nan")
+    with pytest.raises(ngspice.SimulationError, match="post figure bad"):
+        ngspice.run_many([job], tmp_path / "runs", kit, 1)
+
+
+def test_shared_folder_names_fail(kit, tmp_path):
+    jobs = [ngspice.Job("a", DECK.format(extra=""), ("current",)) for _ in range(2)]
+    with pytest.raises(ngspice.SimulationError, match="share a run folder"):
+        ngspice.run_many(jobs, tmp_path / "runs", kit, 1)
+
+
+def test_progress_counts_every_job(kit, tmp_path):
+    seen = []
+    jobs = [ngspice.Job(f"j{k}", DECK.format(extra=""), ("current",)) for k in range(3)]
+    ngspice.run_many(jobs, tmp_path / "runs", kit, 2, progress=lambda *args: seen.append(args))
+    assert sorted(done for done, _, _ in seen) == [1, 2, 3]
+    assert all(total == 3 for _, total, _ in seen)

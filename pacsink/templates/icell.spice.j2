@@ -11,7 +11,9 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ models[group] }} w={{ "%.4g" % p.
 {{- dev("Mcascode", "iout", "vcasc", "ncas", "vss", "cascode") }}
 
 * KICK CANCELLATION AND CASCODE PULL-UP
+{%- if cancel is not defined or cancel %}
 {{- dev("Mcancel", "en_n", "vbias", "en_n", "vss", "cancel") }}
+{%- endif %}
 {{- dev("Mpullup", "ncas", "en", "dvdd", "dvdd", "pullup") }}
 
 * SELECT LOGIC
