@@ -18,7 +18,7 @@ base_python = $(if $(filter /%,$(firstword $(base_found))),$(base_found),$(error
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all install design startpoint netlists layouts benches signoff test lock pending clean
+.PHONY: all install design startpoint size netlists layouts benches signoff test lock pending clean
 
 all: signoff
 
@@ -37,6 +37,10 @@ design: $(STAMP)
 # rewrites the committed design point
 startpoint: $(STAMP)
 	$(PY) -m pacsink.startpoint --out design/startpoint.toml
+
+# searches the unit cell and its vbias line; writes design/csdac8.toml only when every row is met
+size: $(STAMP)
+	$(PY) -m pacsink.size
 
 netlists: $(STAMP)
 	$(PY) -m pacsink.netlist

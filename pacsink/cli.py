@@ -1,4 +1,4 @@
-"""Command line: pacsink startpoint | netlist | layout | benches."""
+"""Command line: pacsink startpoint | size | netlist | layout | benches."""
 
 import importlib
 import sys
@@ -8,6 +8,7 @@ COMMANDS = {
     "netlist": "pacsink.netlist",
     "layout": "pacsink.layout",
     "benches": "pacsink.benches",
+    "size": "pacsink.size",
 }
 
 

@@ -58,7 +58,7 @@ def _value(value):
     if isinstance(value, float):
         if not math.isfinite(value):
             raise DesignError(f"cannot write {value} to TOML")
-        return repr(value)
+        return repr(float(value))
     if isinstance(value, str):
         return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
     if isinstance(value, (list, tuple)):

@@ -1,0 +1,137 @@
+import json
+import math
+import os
+
+import pytest
+
+from pacsink import design, ngspice, size, sizing, startpoint
+
+WORKERS = min(8, len(os.sched_getaffinity(0)))
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return startpoint.read_specification()
+
+
+@pytest.fixture(scope="module")
+def evaluator(spec, kit, point, tmp_path_factory):
+    return sizing.Evaluator(spec, kit, point, tmp_path_factory.mktemp("sizing"), WORKERS, log=lambda line: None)
+
+
+@pytest.fixture(scope="module")
+def start(point):
+    """The start point as drawn, with the vbias line at 400 Ohm."""
+    return {"icell": point["icell"], "bias": {"vcasc_offset_v": point["bias"]["vcasc_offset_v"]},
+            "vbias_line": {"r_out_ohm": 400.0}}
+
+
+@pytest.fixture(scope="module")
+def evaluated(evaluator, start):
+    return evaluator.evaluate([start])[0]
+
+
+def at(evaluated, row, condition, **where):
+    for sample in evaluated.samples[row]:
+        if sample.where.get("condition") == condition and all(sample.where.get(k) == v for k, v in where.items()):
+            return sample.value
+    raise AssertionError(f"no {row} sample at {condition} {where}")
+
+
+# AGAINST THE START POINT'S OWN DECKS
+def test_headroom_matches_the_start_point(evaluated, point):
+    assert at(evaluated, "headroom", "ss_hot_125c") == pytest.approx(point["checks"]["r3_hot"]["headroom_mv"], rel=0.02)
+
+
+def test_sigma_matches_the_start_point(evaluated, point):
+    assert at(evaluated, "sigma", "tt_27c") == pytest.approx(point["estimate"]["tt"]["sigma_pct"], rel=0.02)
+
+
+def test_low_output_impedance_matches_the_start_point(evaluated, point):
+    expected = point["checks"]["r4_ff_hot"]["rout_at_vout_min_mohm"]
+    assert at(evaluated, "zout_0v77", "ff_cold_125c") == pytest.approx(expected, rel=0.1)
+
+
+def test_load_bow_matches_the_start_point(evaluated, point):
+    expected = point["checks"]["r4_ff_hot"]["load_bow_lsb"]
+    assert at(evaluated, "load_bow", "ff_cold_125c") == pytest.approx(expected, rel=0.05)
+
+
+# AGAINST HAND CALCULATIONS
+def test_settling_is_near_the_single_pole_figure(evaluated, spec):
+    numbers = startpoint.budget(spec)
+    for corner in spec.corners:
+        # The cell's own capacitance is taken at 1.3 V, above its mean over the swing, so it bounds from above.
+        cout = evaluated.dc[sizing.condition_name(corner.name, corner.temp)]["cout_ff"] * 1e-15
+        c_share = (startpoint.LOAD_C + (sizing.EDGE_BUS_FF + sizing.CELLS_ON_IOUT * sizing.IOUT_WIRING_FF) * 1e-15) \
+            / startpoint.CELLS
+        rule = math.log(2 * 255) * startpoint.LOAD_R * startpoint.CELLS * 1e9
+        measured = at(evaluated, "settling", corner.name, direction="up")
+        assert rule * c_share < measured < 1.15 * rule * (c_share + cout), (corner.name, measured)
+    assert numbers["lsb_mv"] == pytest.approx(7.843, rel=1e-3)
+
+
+def test_c_dac_by_hand(evaluated):
+    cout = evaluated.dc["ss_hot_125c"]["cout_ff"]
+    assert at(evaluated, "c_dac", "ss_hot_125c") == pytest.approx((256 * (cout + 2.56) + 52.8) / 1e3, rel=1e-6)
+
+
+def test_quiescent_by_hand(evaluated):
+    assert evaluated.samples["quiescent"][0].value == pytest.approx(30.3 + 1.25 * 0.038 / 400 * 1e6, rel=1e-9)
+
+
+def test_area_estimate_equals_the_site_at_the_start_point(evaluated):
+    assert evaluated.samples["area"][0].value == pytest.approx(400.0, abs=1e-9)
+
+
+def test_residual_is_referred_to_the_output(evaluated):
+    sample = max(evaluated.samples["vbias_residual"], key=lambda item: item.value)
+    gm_over_i = evaluated.dc[sizing.condition_name(sample.where["condition"], sample.where["temp_c"])]["gm_over_i"]
+    assert sample.value > 0
+    assert gm_over_i == pytest.approx(evaluated.dc["tt_27c"]["gm_over_i"], rel=0.5)
+
+
+def test_worst_cases_name_their_condition(evaluator, evaluated):
+    worsts = evaluator.worst_cases(evaluated)
+    assert worsts["headroom"].where["process"] == "ss"
+    assert worsts["zout_0v77"].where["condition"] == "ff_cold_125c"
+    assert worsts["settling"].where["bench"] == "settle"
+
+
+# FAILURES
+def test_settle_figures_need_the_waveform(tmp_path):
+    with pytest.raises(Exception, match="no such file|missing|not found|cannot"):
+        sizing.settle_figures(tmp_path / "wave.txt", {"vout_dc": 1.3, "vbias_dc": 0.76}, 3.9e-3, 0.6)
+
+
+def test_missing_dc_figure_fails(evaluator, evaluated, point):
+    run = dict(evaluated.dc["tt_27c"])
+    del run["sens_switch"]
+    with pytest.raises(KeyError):
+        sizing.dc_samples(run, {"icell": point["icell"]}, evaluator.mismatch)
+
+
+# RE-SIMULATION
+def test_resimulation_agrees(evaluator, evaluated, tmp_path):
+    worsts = evaluator.worst_cases(evaluated)
+    entries = size.resimulate(evaluator, evaluated, worsts, tmp_path / "fresh")
+    assert set(entries) == set(worsts)
+    assert all(entry["agrees"] for entry in entries.values())
+
+
+def test_planted_disagreement_fails_the_report(evaluator, start, tmp_path):
+    """A cached run whose headroom is 1% off stands for a search figure that a fresh run cannot find again."""
+    evaluated = evaluator.evaluate([start])[0]
+    worsts = evaluator.worst_cases(evaluated)
+    condition = next(c for c in sizing.dc_conditions(evaluator.spec) if c.name == worsts["headroom"].where["condition"])
+    job = sizing.dc_job(evaluator.kit, start, condition, evaluator.numbers)
+    path = evaluator.cache.folder / f"{evaluator.cache.key(job, evaluator.kit)}.json"
+    stored = json.loads(path.read_text())
+    stored["figures"]["headroom_mv"] *= 1.01
+    path.write_text(json.dumps(stored))
+    try:
+        tampered = evaluator.evaluate([start])[0]
+        with pytest.raises(size.SizeError, match="re-simulation disagrees: headroom"):
+            size.resimulate(evaluator, tampered, evaluator.worst_cases(tampered), tmp_path / "fresh")
+    finally:
+        path.unlink()
