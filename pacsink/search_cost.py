@@ -1,8 +1,11 @@
-from pacsink.search import search, search_tpe
+from pacsink.search import least_infeasible, search, search_tpe
 
 
 def _row(problem, result):
+    least = least_infeasible(result.evaluations)
     return {
+        "least_violation": least.violation,
+        "least_at": least.index,
         "method": result.method,
         "seed": result.seed,
         "evaluations": len(result.evaluations),
@@ -15,11 +18,11 @@ def _row(problem, result):
     }
 
 
-def compare(problem, seed, evaluations, population, batch, log=print):
-    """Both searches on one problem with one seed and one evaluation budget."""
+def compare(problem, seed, evaluations, population, batch, initial=(), log=print):
+    """Both searches on one problem with one seed, one start and one evaluation budget."""
     results = [
-        search(problem, seed, evaluations, population, log=log),
-        search_tpe(problem, seed, evaluations, batch=batch, log=log),
+        search(problem, seed, evaluations, population, initial, log=log),
+        search_tpe(problem, seed, evaluations, initial, batch=batch, log=log),
     ]
     return [_row(problem, result) for result in results]
 
@@ -35,7 +38,8 @@ def markdown(rows, command):
     units = {name: unit for row in rows for name, unit in row["units"].items()}
     seeds = sorted({row["seed"] for row in rows})
 
-    headings = ["Method", "Evaluations", "First feasible at", "Front complete at", "Front size", "Chosen feasible"]
+    headings = ["Method", "Evaluations", "First feasible at", "Front complete at", "Front size", "Chosen feasible",
+                "Least violation", "Reached at"]
     headings += [f"{name} ({units[name]})" if units.get(name) else name for name in names]
     lines = [
         "# Search cost",
@@ -55,6 +59,8 @@ def markdown(rows, command):
             _count(row["front_complete"]),
             str(row["front_size"]),
             "yes" if row["feasible"] else "no",
+            f"{row['least_violation']:.4g}",
+            str(row["least_at"]),
         ]
         cells += [f"{row['chosen'][name]:.4g}" if name in row["chosen"] else "" for name in names]
         lines.append("| " + " | ".join(cells) + " |")

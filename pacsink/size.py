@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from pacsink import design, ngspice, search, sizing, startpoint, worst
+from pacsink import design, ngspice, search, search_cost, sizing, startpoint, worst
 from pacsink import kit as kits
 
 BUILD = design.ROOT / "build" / "size"
@@ -205,6 +205,25 @@ def run(args, log=print):
     return result, point, feasible, worsts, evaluator
 
 
+def compare(args, argv):
+    try:
+        spec = startpoint.read_specification(args.limits)
+        kit = kits.open_kit(spec.kit)
+        base = design.load(args.start)
+        evaluator = sizing.Evaluator(spec, kit, base, args.build, max(1, args.jobs))
+        rows = search_cost.compare(problem(evaluator, base), args.seed, args.evaluations, args.population, args.batch,
+                                   [start_values(base)])
+    except (search.SearchError, sizing.SizingError, startpoint.StartpointError, kits.KitError,
+            ngspice.SimulationError, design.DesignError, worst.WorstError) as error:
+        print(f"size: {error}", file=sys.stderr)
+        return 1
+    command = "python -m pacsink.size " + " ".join(argv if argv is not None else sys.argv[1:])
+    Path(args.compare).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.compare).write_text(search_cost.markdown(rows, command))
+    print(f"size: wrote {args.compare}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pacsink size")
     parser.add_argument("--out", default=str(design.DESIGN_FILE))
@@ -216,10 +235,15 @@ def main(argv=None):
     parser.add_argument("--evaluations", type=int, default=EVALUATIONS)
     parser.add_argument("--population", type=int, default=POPULATION)
     parser.add_argument("--values", default=None, help="evaluate the variables of a written design point, no search")
+    parser.add_argument("--compare", default=None, metavar="TABLE",
+                        help="run NSGA-II and TPE on the same problem and write their cost as a markdown table")
+    parser.add_argument("--batch", type=int, default=8, help="TPE trials a batch, with --compare")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at a time")
     args = parser.parse_args(argv)
 
     begin = time.monotonic()
+    if args.compare:
+        return compare(args, argv)
     try:
         result, point, feasible, worsts, evaluator = run(args)
         if feasible:

@@ -147,12 +147,13 @@ REPORTED = {
 
 
 # DECKS
-def dc_job(kit, point, condition, numbers, libraries=True):
+def dc_job(kit, point, condition, numbers, models=True):
+    """models=False renders the sign-off form, without model libraries, temperature or cells."""
     offset = point["bias"]["vcasc_offset_v"]
     deck = ngspice.render(
         "cell_dc.sp.j2", TEMPLATES, title=condition.name, fmt=_fmt,
-        libraries=_libraries(kit, condition) if libraries else [], temp=condition.temp,
-        cells=netlist.render_icell(point), dvdd=_fmt(condition.dvdd), avdd=_fmt(condition.avdd),
+        libraries=_libraries(kit, condition) if models else [], temp=condition.temp,
+        cells=netlist.render_icell(point) if models else None, dvdd=_fmt(condition.dvdd), avdd=_fmt(condition.avdd),
         servo_vout=SERVO_VOUT_V, current=f"{numbers['unit_current_ua'] * 1e-6:.10g}", vcasc_offset=offset,
         vbias_guess=0.8, vout_min=numbers["vout_min_v"], zout_step=ZOUT_STEP_V,
         vout_full=condition.avdd - numbers["full_scale_ma"] * 1e-3 * startpoint.LOAD_R,

@@ -135,3 +135,16 @@ def test_planted_disagreement_fails_the_report(evaluator, start, tmp_path):
             size.resimulate(evaluator, tampered, evaluator.worst_cases(tampered), tmp_path / "fresh")
     finally:
         path.unlink()
+
+
+# SIGN-OFF FORM
+def test_decks_render_without_models_or_cells(kit, spec, start):
+    """The form signoff runs: it supplies models, temperature and cells itself."""
+    numbers = startpoint.budget(spec)
+    condition = sizing.dc_conditions(spec)[0]
+    deck = sizing.dc_job(kit, start, condition, numbers, models=False).deck
+    full = sizing.dc_job(kit, start, condition, numbers).deck
+    assert ".lib" not in deck and ".temp" not in deck and ".subckt" not in deck
+    assert ".lib" in full and ".temp" in full and ".subckt icell" in full
+    assert "xdut iout_i vbias vcasc" in deck
+    assert deck.splitlines()[0].startswith("* sizing:")
