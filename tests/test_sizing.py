@@ -148,3 +148,28 @@ def test_decks_render_without_models_or_cells(kit, spec, start):
     assert ".lib" in full and ".temp" in full and ".subckt icell" in full
     assert "xdut iout_i vbias vcasc" in deck
     assert deck.splitlines()[0].startswith("* sizing:")
+
+
+# COMMAND
+def test_size_exits_non_zero_naming_the_violated_rows(evaluator, tmp_path, capsys):
+    """Two evaluations cannot meet every row: the least infeasible point is written with its violated rows."""
+    out = tmp_path / "csdac8.toml"
+    infeasible = tmp_path / "least_infeasible.toml"
+    status = size.main(["--evaluations", "2", "--population", "2", "--jobs", str(WORKERS), "--build",
+                        str(evaluator.root), "--out", str(out), "--infeasible-out", str(infeasible)])
+    captured = capsys.readouterr()
+    assert status == 1
+    assert not out.exists() and infeasible.exists()
+    assert "no point meets every row" in captured.err
+    violated = captured.err.split("violates ")[1].split(";")[0].split(", ")
+    written = design.load(infeasible)
+    assert set(violated) == {name for name, row in written["worst"].items() if not row["met"]}
+    assert all(row["agrees"] for row in written["resimulated"].values())
+    assert "least infeasible" in infeasible.read_text().splitlines()[2]
+
+
+def test_size_refuses_a_garbled_values_file(tmp_path, capsys):
+    garbled = tmp_path / "values.toml"
+    garbled.write_text("[icell\n")
+    assert size.main(["--values", str(garbled), "--build", str(tmp_path / "build")]) == 1
+    assert "not TOML" in capsys.readouterr().err
