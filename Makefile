@@ -18,7 +18,7 @@ base_python = $(if $(filter /%,$(firstword $(base_found))),$(base_found),$(error
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all install design startpoint size netlists layouts benches signoff test lock pending clean
+.PHONY: all install design startpoint size size-record netlists layouts benches signoff test lock pending clean
 
 all: signoff
 
@@ -38,9 +38,16 @@ design: $(STAMP)
 startpoint: $(STAMP)
 	$(PY) -m pacsink.startpoint --out design/startpoint.toml
 
-# searches the unit cell and its vbias line; writes design/csdac8.toml only when every row is met
+# searches the unit cell and its vbias line; writes design/csdac8.toml only when every row is met,
+# and otherwise the least infeasible point to runs/size/, exiting with status 1
 size: $(STAMP)
-	$(PY) -m pacsink.size
+	$(PY) -m pacsink.size --report runs/size.md --infeasible-out runs/size/least_infeasible.toml
+
+# the committed least infeasible point evaluated again from its variables, for signoff's rebuilt check;
+# status 1 is expected, since that point meets not every row
+size-record: $(STAMP)
+	$(PY) -m pacsink.size --values runs/size/least_infeasible.toml --infeasible-out build/size/least_infeasible.toml \
+		--out build/size/csdac8.toml --build build/size/record; test $$? -eq 1
 
 netlists: $(STAMP)
 	$(PY) -m pacsink.netlist
@@ -51,7 +58,7 @@ layouts: $(STAMP)
 benches: $(STAMP)
 	$(PY) -m pacsink.benches
 
-signoff: design netlists layouts benches
+signoff: design size-record netlists layouts benches
 	signoff run $(CONFIG)
 
 test: $(STAMP)

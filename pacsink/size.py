@@ -13,8 +13,10 @@ from pacsink import kit as kits
 BUILD = design.ROOT / "build" / "size"
 RESIMULATION_TOLERANCE = 1e-3  # relative; a figure of the search must be found again within 0.1%
 SEED = 1
-EVALUATIONS = 240
+EVALUATIONS = 480
 POPULATION = 24
+INFEASIBLE = 1  # exit status when no point meets every row
+FAILED = 2  # exit status when the search or a run cannot be completed
 
 # SEARCH VARIABLES
 VARIABLES = (
@@ -118,6 +120,14 @@ def _fresh(job, root, kit):
 
 
 # REPORT
+def _round(value):
+    return float(f"{value:.6g}") if isinstance(value, float) else value
+
+
+def _rounded(table):
+    return {key: _rounded(value) if isinstance(value, dict) else _round(value) for key, value in table.items()}
+
+
 def worst_table(worsts, evaluator):
     about = {row.bound.row: row.about for row in evaluator.rows}
     table = {}
@@ -137,6 +147,12 @@ def reported(evaluated):
         item = max(samples, key=lambda sample: abs(sample.value))
         figures[name] = {"value": item.value, "unit": unit, "about": about,
                          **{k: v for k, v in item.where.items() if k != "bench"}}
+    for direction in ("up", "down"):
+        samples = [sample for sample in evaluated.samples["settling"] if sample.where.get("direction") == direction]
+        if samples:
+            item = max(samples, key=lambda sample: sample.value)
+            figures[f"settling_{direction}"] = {"value": item.value, "unit": "ns",
+                                                **{k: v for k, v in item.where.items() if k != "bench"}}
     for name in ("settling_without_cancel", "kick_peak_without_cancel"):
         samples = evaluated.samples.get(name, [])
         if samples:
@@ -164,9 +180,9 @@ def design_point(evaluated, values, worsts, resimulated, evaluator, base):
         },
         "vbias_line": {"r_out_ohm": point["vbias_line"]["r_out_ohm"], "line_pf": round(line, 4)},
         "search": {"variables": values},
-        "worst": worst_table(worsts, evaluator),
-        "resimulated": resimulated,
-        "reported": reported(evaluated),
+        "worst": _rounded(worst_table(worsts, evaluator)),
+        "resimulated": _rounded(resimulated),
+        "reported": _rounded(reported(evaluated)),
     }
 
 
@@ -216,7 +232,7 @@ def compare(args, argv):
     except (search.SearchError, sizing.SizingError, startpoint.StartpointError, kits.KitError,
             ngspice.SimulationError, design.DesignError, worst.WorstError) as error:
         print(f"size: {error}", file=sys.stderr)
-        return 1
+        return FAILED
     command = "python -m pacsink.size " + " ".join(argv if argv is not None else sys.argv[1:])
     Path(args.compare).parent.mkdir(parents=True, exist_ok=True)
     Path(args.compare).write_text(search_cost.markdown(rows, command))
@@ -238,6 +254,7 @@ def main(argv=None):
     parser.add_argument("--compare", default=None, metavar="TABLE",
                         help="run NSGA-II and TPE on the same problem and write their cost as a markdown table")
     parser.add_argument("--batch", type=int, default=8, help="TPE trials a batch, with --compare")
+    parser.add_argument("--report", default=None, metavar="FILE", help="write a markdown record of the run")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at a time")
     args = parser.parse_args(argv)
 
@@ -253,20 +270,46 @@ def main(argv=None):
     except (search.SearchError, sizing.SizingError, SizeError, startpoint.StartpointError, kits.KitError,
             ngspice.SimulationError, design.DesignError, worst.WorstError) as error:
         print(f"size: {error}", file=sys.stderr)
-        return 1
+        return FAILED
     elapsed = time.monotonic() - begin
     for name, item in worsts.items():
         state = "met" if item.met else "VIOLATED"
         where = item.where.get("condition", "every condition")
         print(f"size: {name:15s} {item.value:10.4g} {item.kind} {item.limit:g}, margin {item.margin:+.4g} at {where}: {state}")
     print(f"size: {evaluator.count} ngspice runs in {elapsed:.0f} s, {evaluator.workers} at a time")
+    if args.report:
+        command = "python -m pacsink.size " + " ".join(argv if argv is not None else sys.argv[1:])
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(record(command, args, result, point, worsts, evaluator, elapsed, path))
     if not feasible:
         violated = ", ".join(name for name, item in worsts.items() if not item.met)
         print(f"size: no point meets every row; the least infeasible one violates {violated}; written to {path}",
               file=sys.stderr)
-        return 1
+        return INFEASIBLE
     print(f"size: wrote {path}")
     return 0
+
+
+def record(command, args, result, point, worsts, evaluator, elapsed, path):
+    """A short markdown record of one run of the command."""
+    lines = ["# Sizing run", "", f"Made by `{command}` in {elapsed:.0f} s with {evaluator.workers} ngspice runs at a time "
+             f"({evaluator.count} runs, the rest from the cache). The point was written to `{path}`.", ""]
+    if result is not None:
+        least = search.least_infeasible(result.evaluations)
+        lines += [f"NSGA-II with seed {result.seed} evaluated {len(result.evaluations)} points. "
+                  + (f"The first feasible point was evaluation {result.first_feasible}, and the front holds "
+                     f"{len(result.front)} points." if result.feasible else
+                     f"None met every row. The least violation, {least.violation:.4g}, was reached at evaluation "
+                     f"{least.index}."), ""]
+    lines += ["| variable | value |", "|---|---|"]
+    lines += [f"| {name} | {value:g} |" for name, value in point["search"]["variables"].items()]
+    lines += ["", "| row | worst | limit | margin | where | met | re-simulated |", "|---|---|---|---|---|---|---|"]
+    for name, item in worsts.items():
+        where = " ".join(str(item.where[key]) for key in ("condition", "direction") if key in item.where) or "point"
+        again = point["resimulated"][name]["resimulated"]
+        lines.append(f"| {name} | {item.value:.4g} | {item.kind} {item.limit:g} | {item.margin:+.4g} | {where} | "
+                     f"{'yes' if item.met else 'no'} | {again:.4g} |")
+    return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":

@@ -119,22 +119,28 @@ def test_resimulation_agrees(evaluator, evaluated, tmp_path):
     assert all(entry["agrees"] for entry in entries.values())
 
 
-def test_planted_disagreement_fails_the_report(evaluator, start, tmp_path):
-    """A cached run whose headroom is 1% off stands for a search figure that a fresh run cannot find again."""
+@pytest.mark.parametrize("factor, fails", [(1.01, True), (1.0011, True), (1.0009, False), (0.9989, True)])
+def test_planted_disagreement_fails_the_report(evaluator, start, tmp_path, factor, fails):
+    """A cached run whose headroom is off stands for a search figure that a fresh run cannot find again."""
     evaluated = evaluator.evaluate([start])[0]
     worsts = evaluator.worst_cases(evaluated)
     condition = next(c for c in sizing.dc_conditions(evaluator.spec) if c.name == worsts["headroom"].where["condition"])
     job = sizing.dc_job(evaluator.kit, start, condition, evaluator.numbers)
     path = evaluator.cache.folder / f"{evaluator.cache.key(job, evaluator.kit)}.json"
-    stored = json.loads(path.read_text())
-    stored["figures"]["headroom_mv"] *= 1.01
+    clean = path.read_text()
+    stored = json.loads(clean)
+    stored["figures"]["headroom_mv"] *= factor
     path.write_text(json.dumps(stored))
     try:
         tampered = evaluator.evaluate([start])[0]
-        with pytest.raises(size.SizeError, match="re-simulation disagrees: headroom"):
-            size.resimulate(evaluator, tampered, evaluator.worst_cases(tampered), tmp_path / "fresh")
+        headroom = {"headroom": evaluator.worst_cases(tampered)["headroom"]}
+        if fails:
+            with pytest.raises(size.SizeError, match="re-simulation disagrees: headroom"):
+                size.resimulate(evaluator, tampered, headroom, tmp_path / "fresh")
+        else:
+            assert size.resimulate(evaluator, tampered, headroom, tmp_path / "fresh")["headroom"]["agrees"]
     finally:
-        path.unlink()
+        path.write_text(clean)
 
 
 # SIGN-OFF FORM
@@ -158,7 +164,7 @@ def test_size_exits_non_zero_naming_the_violated_rows(evaluator, tmp_path, capsy
     status = size.main(["--evaluations", "2", "--population", "2", "--jobs", str(WORKERS), "--build",
                         str(evaluator.root), "--out", str(out), "--infeasible-out", str(infeasible)])
     captured = capsys.readouterr()
-    assert status == 1
+    assert status == size.INFEASIBLE
     assert not out.exists() and infeasible.exists()
     assert "no point meets every row" in captured.err
     violated = captured.err.split("violates ")[1].split(";")[0].split(", ")
@@ -171,5 +177,5 @@ def test_size_exits_non_zero_naming_the_violated_rows(evaluator, tmp_path, capsy
 def test_size_refuses_a_garbled_values_file(tmp_path, capsys):
     garbled = tmp_path / "values.toml"
     garbled.write_text("[icell\n")
-    assert size.main(["--values", str(garbled), "--build", str(tmp_path / "build")]) == 1
+    assert size.main(["--values", str(garbled), "--build", str(tmp_path / "build")]) == size.FAILED
     assert "not TOML" in capsys.readouterr().err

@@ -48,4 +48,4 @@ and the tests with
 
     make size
 
-runs `pacsink size`. It searches the unit cell and its vbias line with pymoo's NSGA-II over the locked corners and -40, 27 and 125 C, reduces every row to its worst case, and runs every worst case again from a freshly rendered deck in a fresh folder. When a point meets every row it writes design/csdac8.toml. Otherwise it writes the least infeasible point to build/size/least_infeasible.toml, prints the rows that point violates and exits with status 1. The runs are cached by their rendered decks in build/size/cache, so a repeated search costs no simulation. `--evaluations`, `--population`, `--seed` and `--jobs` set the search, and `--compare FILE` runs NSGA-II and optuna's TPE on the same problem and writes their cost as a table.
+runs `pacsink size`. It searches the unit cell and its vbias line with pymoo's NSGA-II over the locked corners and -40, 27 and 125 C, reduces every row to its worst case, and runs every worst case again from a freshly rendered deck in a fresh folder. When a point meets every row it writes design/csdac8.toml. Otherwise it writes the least infeasible point to runs/size/least_infeasible.toml, prints the rows that point violates and exits with status 1. A run that cannot be completed exits with status 2. `make size` also writes a record of the run to runs/size.md, and `make size-record` evaluates the committed least infeasible point again so that the sign-off can compare the two. The runs are cached by their rendered decks in build/size/cache, so a repeated search costs no simulation. `--evaluations`, `--population`, `--seed` and `--jobs` set the search, and `--compare FILE` runs NSGA-II and optuna's TPE on the same problem and writes their cost as a table.
