@@ -98,6 +98,19 @@ def test_worst_cases_name_their_condition(evaluator, evaluated):
     assert worsts["settling"].where["bench"] == "settle"
 
 
+@pytest.mark.parametrize("direction, entry", [("up", "kick_on_mv"), ("down", "kick_off_mv")])
+def test_raw_kick_matches_the_start_point(evaluator, evaluated, start, point, direction, entry):
+    """Without the cancelling device and with a 1 kOhm driver, the kick of the sizing deck against the start point's
+    own kick bench, which drives the enables from ideal sources instead of the cell's logic."""
+    corner = next(c for c in evaluator.spec.corners if c.name == "tt")
+    line = dict(start, vbias_line={"r_out_ohm": 1000.0})
+    vbias = evaluated.dc["tt_27c"]["vbias_v"]
+    job = sizing.settle_job(evaluator.kit, line, corner, direction, False, vbias, evaluator.numbers)
+    result = evaluator.run([job], "kick")[0].result
+    expected = abs(point["checks"]["r1_tt_without_cancel"][entry])
+    assert result["kick_peak_mv"] == pytest.approx(expected, rel=0.05)
+
+
 # FAILURES
 def test_settle_figures_need_the_waveform(tmp_path):
     with pytest.raises(Exception, match="no such file|missing|not found|cannot"):
