@@ -57,3 +57,29 @@ When no point is feasible, `pacsink size` reports the least infeasible point, pr
 ## Re-simulation
 
 Every worst case of the chosen point is rendered again from the design point and run in a fresh folder without the cache (`pacsink.size.resimulate`). A figure that differs from the search's by more than 0.1% fails the report. A test plants a cached DC run whose headroom is 1% off and sees the report fail.
+
+## Results
+
+The sizing run record (`make size`, 480 evaluations of NSGA-II with seed 1 and a population of 24, 7071 ngspice runs in 757 s on 8 cores) found no point that meets every row. `make size` therefore exited with status 1 and wrote the least infeasible point to runs/size/least_infeasible.toml, and design/csdac8.toml stays the start point.
+
+| row | start point, cascode at 0.9 um | least infeasible point | limit |
+|---|---|---|---|
+| headroom | 50.3 mV | 52.4 mV (ss_hot, 125 C) | 50 mV or more |
+| zout_0v77 | 29.3 MOhm | 16.8 MOhm (ff_cold, 125 C) | 108.4 MOhm or more |
+| load_bow | 0.147 LSB | 0.140 LSB (ff_cold, 125 C) | 0.15 LSB or less |
+| sigma | 2.24% | 2.00% (ff_cold, -40 C) | 2.308% or less |
+| c_dac | 1.308 pF | 1.003 pF (ss_hot, 125 C) | 1.0 pF or less |
+| settling | 41.15 ns | 38.97 ns (ss_hot, 0 to 255) | 38 ns or less |
+| vbias_residual | 0.076 LSB | 0.020 LSB (ff_cold, 255 to 0) | 0.1 LSB or less |
+| quiescent | 149 uA | 194 uA | 200 uA or less |
+
+The start point column comes from the same benches with the start point's devices, the cascode moved to the 0.9 um bound and a driver of 400 Ohm (evaluation 0 of the run). The least infeasible point has a sink of 10.6/1.65 um, a switch of 4.2 um, a cascode of 1.7/1.05 um, a cancelling device of 2.6/1.65 um, vcasc 0.77 V above vbias and a driver of 290 Ohm. Every worst case was run again from a fresh deck and agreed exactly.
+
+Two findings follow.
+
+- **Settling needs less iout wiring.** The one-cell transient settles about 2 to 3 ns slower than the single-pole rule, because the cell's own logic and the sink's drain take that long to turn on. 38 ns then needs C_dac of 0.7 to 0.8 pF, which is 2.5 to 2.8 fF a cell, while the iout wiring of the extracted cell alone is 2.56 fF. The search shrank the cascode to 1.7 um and stopped at 1.003 pF and 38.97 ns. The iout wiring of the cell must come down, as the design review's R12 asks, before any point can be feasible.
+- **The output resistance at 0.77 V, ff and 125 C stays far from 108 MOhm.** With vcasc at a fixed offset above vbias the cascode sits only a few mV above its knee there, and a smaller offset starves the sink at ss. The load bow that the 108 MOhm stands for is met at every condition (0.140 LSB at worst).
+
+## Search cost
+
+The search-cost table in runs/ compares NSGA-II with optuna's TPE on the same problem, the same start point, seed 1 and 120 evaluations each. Neither found a feasible point. TPE reached a violation of 0.933 at its 98th evaluation, while NSGA-II had not left the start point's 1.12 by its 120th. NSGA-II reached 0.877 after 459 evaluations in the full run.
