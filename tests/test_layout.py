@@ -1,8 +1,7 @@
 import copy
 
+import klayout.db as klayout_db
 import pytest
-
-klayout_db = pytest.importorskip("klayout.db")
 
 from pacsink import design, layout, netlist
 
