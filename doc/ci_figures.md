@@ -47,3 +47,19 @@ The Makefile now makes its own environment in build/venv from the first Python 3
 | total | 96 s | 104 s |
 
 Both ended with SIGNOFF OPEN and exit 0, and both HOME folders were still empty afterwards. An strace of `make install` on a third clone showed no file written outside the clone. pip runs `rustc --version` for its user agent, and on the ordinary PATH that is rustup's proxy, which writes its settings under RUSTUP_HOME, so the install points RUSTUP_HOME and TMPDIR into build/.
+
+## With the sizing tool
+
+Two runs of `bash .ci/run` on clean clones of commit 35f63a4, each with an empty HOME and `CI=true`, at the same time on separate cores of this machine: one under `taskset -c 0-5` with `env -i PATH=/usr/local/bin:/usr/bin:/bin`, one under `taskset -c 6,7` with the ordinary PATH. Both ended with SIGNOFF OPEN and exit 0.
+
+| stage | 6 cores | 2 cores |
+|---|---|---|
+| python packages (new venv) | 35 s | 44 s |
+| start point | 32 s | 73 s |
+| size record (21 runs and the re-simulation of 12 worst cases) | 9 s | 15 s |
+| netlists, layouts, benches | 1 s | 1 s |
+| tests (369) | 68 s | 76 s |
+| signoff (with the worst_swapped fault) | 11 s | 29 s |
+| total | 156 s | 238 s |
+
+The tests now hold one evaluation of the start point with its re-simulation and a two-point run of `pacsink size` (about 20 s on 2 cores) and the 200-sample Monte Carlo of one cell (about 27 s). The search itself does not run in CI: `make size` took 757 s for 480 evaluations on 8 cores (the sizing run record).
