@@ -4,30 +4,22 @@ import argparse
 import sys
 from pathlib import Path
 
-import jinja2
+from pacsink import cells, design
+from pacsink.cells import icell
 
-from pacsink import design
-
-TEMPLATES = Path(__file__).resolve().parent / "templates"
 BUILD = design.ROOT / "build" / "netlist"
 
 
 def environment():
-    return jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
+    return cells.environment()
 
 
 def render_icell(point):
-    template = environment().get_template("icell.spice.j2")
-    return template.render(cell=point["icell"], models=design.ICELL_DEVICES)
+    return icell.render(point)
 
 
 def render_dummy(point):
-    template = environment().get_template("icell_dummy.spice.j2")
-    return template.render(cell=point["icell"], models=design.ICELL_DEVICES)
+    return icell.render_dummy(point)
 
 
 def main(argv=None):
@@ -43,9 +35,9 @@ def main(argv=None):
         return 1
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, text in (("icell", render_icell(point)), ("icell_dummy", render_dummy(point))):
+    for name, cell in cells.registry().items():
         target = out / f"{name}.spice"
-        target.write_text(text)
+        target.write_text(cell.render(point))
         print(f"netlist: {target}")
     return 0
 

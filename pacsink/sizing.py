@@ -8,6 +8,7 @@ from pathlib import Path
 
 from pacsink import design, layout, netlist, ngspice, settling, startpoint, worst
 from pacsink import kit as kits
+from pacsink.cells import icell
 from pacsink.startpoint import Condition
 
 TEMPLATES = "sizing"
@@ -261,9 +262,9 @@ def settle_samples(run, gm_over_i):
 
 
 def point_samples(point, base_footprint):
-    fit = layout.hv_fit(point["icell"])
+    fit = icell.hv_fit(point["icell"])
     fingers = min(min(fit["finger_slack_um"].values()),
-                  min(layout._finger(point["icell"][name]) for name in layout.HV_ROW) - layout.FINGER_MIN)
+                  min(layout._finger(point["icell"][name]) for name in icell.HV_ROW) - icell.FINGER_MIN)
     return {
         "quiescent": REPLICA_UA + RPPD_SPREAD * FOLLOWER_IR_V / point["vbias_line"]["r_out_ohm"] * 1e6,
         "row_fit": fit["row_slack_um"],
@@ -273,7 +274,7 @@ def point_samples(point, base_footprint):
 
 
 def footprint(cell):
-    fit = layout.hv_fit(cell)
+    fit = icell.hv_fit(cell)
     return fit["row_width_um"] * (fit["finger_max_um"] + HV_FRAME_UM)
 
 

@@ -3,7 +3,8 @@ import copy
 import klayout.db as klayout_db
 import pytest
 
-from pacsink import design, layout, netlist
+from pacsink import cells, design, layout, netlist
+from pacsink.cells import icell
 
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5"}
 
@@ -56,6 +57,19 @@ def ports(point):
 def test_both_cells_written(built):
     assert (built / "icell.gds").stat().st_size > 0
     assert (built / "icell_dummy.gds").stat().st_size > 0
+
+
+def test_every_registered_cell_written(built):
+    assert sorted(path.name for path in built.glob("*.gds")) == sorted(f"{name}.gds" for name in cells.registry())
+
+
+def test_hv_row_fit_of_the_design_point_and_a_wide_row(point):
+    fit = icell.hv_fit(point["icell"])
+    assert fit["row_slack_um"] >= 0
+    assert min(fit["finger_slack_um"].values()) >= 0
+    wide = copy.deepcopy(point["icell"])
+    wide["sink"] = {"w_um": 8.0, "l_um": 6.0, "ng": 2}
+    assert icell.hv_fit(wide)["row_slack_um"] < 0
 
 
 def test_every_port_labelled_on_metal(point, built):

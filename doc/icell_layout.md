@@ -1,6 +1,6 @@
 # icell layout
 
-`python3 -m pacsink.layout` draws the unit cell `icell` and its row-end dummy `icell_dummy` with klayout.db from the design point and writes them to `build/gds/`. The transistors are the kit's SG13_dev PCells (nmosHV, nmos, pmos, ptap1, ntap1). Every contact, via, strap and rail is drawn by `pacsink/layout.py`, and no kit standard cell is placed.
+`python3 -m pacsink.layout` draws the unit cell `icell` and its row-end dummy `icell_dummy` with klayout.db from the design point and writes them to `build/gds/`. The transistors are the kit's SG13_dev PCells (nmosHV, nmos, pmos, ptap1, ntap1). Every contact, via, strap and rail is drawn by `pacsink/cells/icell.py` with the primitives of `pacsink/layout.py`, and no kit standard cell is placed.
 
 ## Pitch and floorplan
 

@@ -50,7 +50,7 @@ The objectives are the site area, C_dac, the quiescent estimate and the full-sca
 
 - **Area.** The drawn site is a fixed 20 x 20 um. The estimate keeps the part of the site that does not follow the hv devices and adds the hv row's footprint, which is its width times the tallest finger plus 2.2 um. It equals the drawn 400 um2 at the start point.
 - **Quiescent.** Three replica instances at setting 7 (10.1 uA each) and an npn13G2 follower whose current times its output resistance is 38 mV at hbt_wcs and 125 C, scaled by 1.25 for a bias made from rppd at res_bcs and -40 C.
-- **Fit.** The layout's own placement of the hv row (`pacsink.layout.hv_fit`) gives the room left in the 20 um pitch and under the tracks.
+- **Fit.** The layout's own placement of the hv row (`pacsink.cells.icell.hv_fit`) gives the room left in the 20 um pitch and under the tracks.
 
 When no point is feasible, `pacsink size` reports the least infeasible point, prints the rows it violates and exits with status 1, and nothing is written to design/csdac8.toml.
 
