@@ -12,7 +12,7 @@ from pacsink import startpoint
 TEMPLATES = Path(__file__).resolve().parent / "templates" / "benches"
 BUILD = design.ROOT / "build" / "benches"
 
-BENCHES = ("icell_unit", "icell_zout", "icell_margin", "icell_off", "icell_order", "icell_zcheck")
+BENCHES = ("icell_unit", "icell_zout", "icell_margin", "icell_off", "icell_order", "icell_zcheck", "icell_cap")
 
 # unit current, load and output range from the locked limits, as the start point takes them
 SPEC = startpoint.budget(startpoint.read_specification())
@@ -34,6 +34,12 @@ ZOUT_POINTS_V = (round(SPEC["vout_min_v"], 3), 3.3, AVDD_MAX_V)
 LOAD_OHM = startpoint.LOAD_R
 
 ORDER_LOAD_OHM = 255 * LOAD_OHM  # the cell's share of the load
+
+# Output capacitance from the AC current. 1 MHz is three decades or more below the poles of the
+# extracted wire on iout (34 Ohm against fF) and of the cell's inner nodes (kOhm against fF).
+CAP_FREQUENCY_HZ = 1e6
+CAP_POINTS_V = (1.3, 3.3)
+CAP_OFF_INPUTS = ("vrow", "vprev", "vcol")  # driven to DVDD, so the select logic turns the cell off
 
 
 class BenchError(Exception):
@@ -97,6 +103,14 @@ def context(point, origin):
             "points": [{"v": volts, "tag": tag(volts)} for volts in ZOUT_POINTS_V],
         },
         "order": {"rload_ohm": ORDER_LOAD_OHM},
+        "cap": {
+            "frequency": CAP_FREQUENCY_HZ,
+            "points": [{"v": volts, "tag": tag(volts)} for volts in CAP_POINTS_V],
+            "states": [
+                {"name": "on", "setup": []},
+                {"name": "off", "setup": [f"alter {source} dc = dvdd_v" for source in CAP_OFF_INPUTS]},
+            ],
+        },
     }
 
 
