@@ -24,7 +24,7 @@ VARIABLES = (
     search.Variable("sink_l", 0.9, 4.0, 0.05, "um", "longer sinks load the vbias line past what a 1 kOhm driver settles"),
     search.Variable("switch_w", 1.0, 10.0, 0.05, "um", "the range over which the switch holds the sink's drain near 0.2 to 0.4 V"),
     search.Variable("cascode_w", 0.6, 8.0, 0.05, "um", "0.6 um is the narrowest finger the cell's wiring contacts"),
-    search.Variable("cascode_l", 0.9, 2.0, 0.05, "um",
+    search.Variable("cascode_l", startpoint.CASCODE_L_MIN_UM, 2.0, 0.05, "um",
                     "0.9 um or longer, so that the halved cascode of the cascode_half faults is a legal 0.45 um device"),
     search.Variable("cancel_ratio", 0.1, 0.5, 0.005, "", "cancelling width over sink width, at the sink's length"),
     search.Variable("vcasc_offset", 0.55, 0.9, 0.01, "V", "vcasc above vbias, set by the vcasc generator"),

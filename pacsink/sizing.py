@@ -15,10 +15,10 @@ TEMPLATES = "sizing"
 
 # BUDGETS
 SETTLING_MAX_NS = 38.0  # the 40 ns row less 2 ns for logic and glitches
-C_DAC_MAX_PF = 1.0  # including the edge bus
-CELL_IOUT_MAX_FF = 3.7  # devices and wiring at 1.3 V
-CELLS_ON_IOUT = 256  # every matrix cell but the dummies hangs on iout
-EDGE_BUS_FF = C_DAC_MAX_PF * 1e3 - CELLS_ON_IOUT * CELL_IOUT_MAX_FF
+C_DAC_MAX_PF = startpoint.C_DAC_MAX_F * 1e12
+CELL_IOUT_MAX_FF = startpoint.CELL_IOUT_MAX_F * 1e15
+CELLS_ON_IOUT = startpoint.CELLS_ON_IOUT
+EDGE_BUS_FF = startpoint.EDGE_BUS_F * 1e15
 IOUT_WIRING_FF = 2.56  # extracted iout wiring of the drawn cell, 2.1 fF of it the Metal4 collector
 VBIAS_WIRING_FF = startpoint.LINE_C_PER_CELL * 1e15
 RESIDUAL_MAX_LSB = 0.1  # the vbias driver's share of the settling band at 35 ns

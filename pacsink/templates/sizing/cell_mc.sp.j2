@@ -20,6 +20,8 @@ vprev prev_n 0 0
 vcol col_n 0 0
 
 .control
+* twelve digits, so that vcasc reads back as vbias plus its offset
+set numdgt=12
 {%- if servo %}
 * SERVO VBIAS
 let iunit = {{ current }}
