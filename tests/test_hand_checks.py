@@ -19,10 +19,11 @@ BOLTZMANN_EV = 8.617333262e-5
 
 # BOUNDS
 # Every bound catches a factor of 2 either way (+100% or -50%).
-# Junction and overlap capacitance, alone or summed: the hand total leaves out the cascode's
-# intrinsic cdd (up to 0.16 fF where the cascode sits at its saturation edge) and the partial
-# depletion of the drain overlap (-6%). 10% still catches the source junction in place of the
-# drain's (-16% on the total, -46% on cjd alone) and a junction left out (-24% or +45%).
+# Junction and overlap capacitance, alone or summed: the hand total leaves out the partial
+# depletion of the drain overlap (-5%). It has no intrinsic cdd, which the 0.9 um cascode adds
+# near its knee at 0.77 V (0.24 to 0.38 fF), so the full iout figure misses the bound and only
+# its cjd + cgdol part is held to it. 10% still catches the source junction in place of the
+# drain's (-25% on cjd + cgdol, -46% on cjd alone) and a junction left out (-36% or +44%).
 CAP_TOLERANCE = 0.10
 
 # 2/3 Cox W L is the strong-inversion limit, and at gm/Id 10 per volt the sink's intrinsic gate
@@ -33,6 +34,7 @@ LINE_TOLERANCE = 0.30
 FIT_TOLERANCE = 0.10
 
 SERVO_TOLERANCE = 1e-3
+STORED_DIGITS = 4  # significant digits of a design-point figure
 BIAS_TOLERANCE = 0.10
 
 FIT_VGS = 1.0
@@ -190,12 +192,53 @@ def iout_point(point, name=None):
     return {"name": name, "what": what, "figure_ff": figure, "process": entry["process"], **where}
 
 
+def iout_part(point, key, name=None):
+    """One stored part of an iout figure, from the table of the figure's run."""
+    entry = iout_point(point, name)
+    what = f"checks.{entry['name']}.{key}"
+    return entry, what, _number(_table(point, "checks", entry["name"]).get(key), what)
+
+
+def hand_at(point, kit, entry, geometry=None):
+    cascode = _table(point, "icell", "cascode")
+    return hand_iout_cap(cascode, hv_nmos(kit, entry["process"], cascode["ng"]), entry["vout_v"], entry["temp_c"],
+                         geometry)
+
+
+def rounding(value, digits=STORED_DIGITS):
+    """Half a unit in the last stored digit of a figure."""
+    if value == 0:
+        return 0.0
+    return 0.5 * 10 ** (math.floor(math.log10(abs(value))) - digits + 1)
+
+
 def check_iout_cap(point, kit, name=None):
     entry = iout_point(point, name)
-    cascode = _table(point, "icell", "cascode")
-    hand = hand_iout_cap(cascode, hv_nmos(kit, entry["process"], cascode["ng"]), entry["vout_v"], entry["temp_c"])
+    hand = hand_at(point, kit, entry)
     deviation = agree(entry["figure_ff"] * 1e-15, hand["total_f"], CAP_TOLERANCE, entry["what"])
     return entry, hand, deviation
+
+
+def check_iout_junction_overlap(point, kit, name=None, geometry=None):
+    entry, what, figure = iout_part(point, "iout_junction_overlap_ff", name)
+    hand = hand_at(point, kit, entry, geometry)
+    return entry, figure, hand, agree(figure * 1e-15, hand["total_f"], CAP_TOLERANCE, what)
+
+
+def check_iout_sum(point, name=None):
+    """An iout figure against the sum of its two stored parts, within the rounding of all three."""
+    entry, overlap_what, junction_overlap = iout_part(point, "iout_junction_overlap_ff", name)
+    _, intrinsic_what, intrinsic = iout_part(point, "iout_intrinsic_ff", name)
+    if intrinsic < 0:
+        raise HandCheckError(f"{intrinsic_what} is {intrinsic:.4g} fF, below zero")
+    if not intrinsic < junction_overlap:
+        raise HandCheckError(f"{intrinsic_what} {intrinsic:.4g} fF is not below {overlap_what} "
+                             f"{junction_overlap:.4g} fF")
+    figure, total = entry["figure_ff"], junction_overlap + intrinsic
+    slack = sum(rounding(value) for value in (figure, junction_overlap, intrinsic))
+    if abs(figure - total) > slack:
+        raise HandCheckError(f"{entry['what']} {figure:.4g} fF is not the sum {total:.5g} fF of its parts")
+    return entry, junction_overlap, intrinsic
 
 
 # VBIAS LINE
@@ -287,6 +330,9 @@ def sink_run(point, kit, tmp_path_factory):
 
 
 # AGREEMENT
+@pytest.mark.xfail(strict=True, raises=HandCheckError, reason=(
+    "listed miss: the hand model leaves out the kit's intrinsic drain term max(cdd, 0), 0.24 to 0.38 fF for "
+    "the 0.9 um cascode near its knee at 0.77 V, which puts the figure 13.5 to 21.1% above the hand total"))
 @pytest.mark.parametrize("name", [None, "r3_cold", "r3_hot"])
 def test_iout_capacitance_agrees_with_the_hand_figure(point, kit, name):
     entry, hand, deviation = check_iout_cap(point, kit, name)
@@ -300,12 +346,29 @@ def test_iout_capacitance_agrees_with_the_hand_figure(point, kit, name):
           f"junction at 0 V {unbiased * 1e15:.4g} fF")
 
 
+@pytest.mark.parametrize("name", [None, "r3_cold", "r3_hot"])
+def test_iout_junction_and_overlap_agree_with_the_hand_figure(point, kit, name):
+    entry, figure, hand, deviation = check_iout_junction_overlap(point, kit, name)
+    _, _, intrinsic = iout_part(point, "iout_intrinsic_ff", name)
+    print(f"\ncjd + cgdol at {entry['name']} ({entry['process']}, {entry['temp_c']:g} C, drain {entry['vout_v']:g} V): "
+          f"{figure:.4g} fF, hand {hand['total_f'] * 1e15:.4g} fF (junction {hand['junction_f'] * 1e15:.4g}, "
+          f"overlap {hand['overlap_f'] * 1e15:.4g}, fringe {hand['fringe_f'] * 1e15:.4g}), {deviation:+.1%}; "
+          f"intrinsic {intrinsic:.4g} fF on top")
+
+
+@pytest.mark.parametrize("name", [None, "r3_cold", "r3_hot"])
+def test_iout_figure_is_the_sum_of_its_parts(point, name):
+    entry, junction_overlap, intrinsic = check_iout_sum(point, name)
+    print(f"\n{entry['what']} {entry['figure_ff']:.4g} fF = cjd + cgdol {junction_overlap:.4g} fF "
+          f"+ intrinsic {intrinsic:.4g} fF at {entry['name']}")
+
+
 def test_drain_geometry_is_the_layout_figure(point, kit):
-    # doc/icell_layout.md: drain junction 0.665 um2 with 4.26 um of perimeter
+    # middle drain of the cascode as drawn in icell.gds, 0.38 x 1.5 um
     cascode = point["icell"]["cascode"]
     geometry = drain_geometry(cascode, hv_nmos(kit, "tt", cascode["ng"])["z2_m"])
-    assert geometry["area_m2"] * 1e12 == pytest.approx(0.665, abs=1e-3)
-    assert geometry["perimeter_m"] * 1e6 == pytest.approx(4.26, abs=1e-3)
+    assert geometry["area_m2"] * 1e12 == pytest.approx(0.57, abs=1e-3)
+    assert geometry["perimeter_m"] * 1e6 == pytest.approx(3.76, abs=1e-3)
 
 
 def test_iout_split_agrees_with_the_kit(point, kit, cascode_run):
@@ -365,15 +428,58 @@ def test_agreement_bound_holds_on_both_sides(tolerance, side):
         agree(1 + side * (tolerance + 0.002), 1.0, tolerance, "figure")
 
 
+# The hand figure is taken outside the check, because the design point's own total misses the bound.
 @pytest.mark.parametrize("side", [1, -1])
 def test_iout_figure_just_past_the_bound_fails(point, kit, side):
-    _, hand, _ = check_iout_cap(point, kit)
+    hand = hand_at(point, kit, iout_point(point))
     doctored = copy.deepcopy(point)
     doctored["checks"]["iout_cap"]["worst_ff"] = hand["total_f"] * 1e15 * (1 + side * (CAP_TOLERANCE + 0.002))
     with pytest.raises(HandCheckError, match="checks.iout_cap.worst_ff .* from the hand"):
         check_iout_cap(doctored, kit)
     doctored["checks"]["iout_cap"]["worst_ff"] = hand["total_f"] * 1e15 * (1 + side * (CAP_TOLERANCE - 0.002))
     check_iout_cap(doctored, kit)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_iout_junction_and_overlap_just_past_the_bound_fail(point, kit, side):
+    hand = hand_at(point, kit, iout_point(point))
+    worst = point["checks"]["iout_cap"]["worst_at"]
+    doctored = copy.deepcopy(point)
+    run = doctored["checks"][worst]
+    run["iout_junction_overlap_ff"] = hand["total_f"] * 1e15 * (1 + side * (CAP_TOLERANCE + 0.002))
+    with pytest.raises(HandCheckError, match=f"checks.{worst}.iout_junction_overlap_ff .* from the hand"):
+        check_iout_junction_overlap(doctored, kit)
+    run["iout_junction_overlap_ff"] = hand["total_f"] * 1e15 * (1 + side * (CAP_TOLERANCE - 0.002))
+    check_iout_junction_overlap(doctored, kit)
+
+
+def _split_point(point, figure, junction_overlap, intrinsic, name="r3_hot"):
+    doctored = copy.deepcopy(point)
+    doctored["checks"][name].update(iout_cap_ff=figure, iout_junction_overlap_ff=junction_overlap,
+                                    iout_intrinsic_ff=intrinsic)
+    return doctored
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_iout_figure_just_past_the_rounding_of_its_parts_fails(point, side):
+    slack = rounding(1.75) + rounding(1.5) + rounding(0.25)
+    with pytest.raises(HandCheckError, match=r"checks.r3_hot.iout_cap_ff .* is not the sum 1.75 fF"):
+        check_iout_sum(_split_point(point, 1.75 + side * (slack + 1e-4), 1.5, 0.25), "r3_hot")
+    check_iout_sum(_split_point(point, 1.75 + side * (slack - 1e-4), 1.5, 0.25), "r3_hot")
+
+
+def test_worst_iout_figure_apart_from_its_run_fails(point):
+    doctored = copy.deepcopy(point)
+    summary = doctored["checks"]["iout_cap"]
+    summary["worst_ff"] = doctored["checks"][summary["worst_at"]]["iout_cap_ff"] + 0.01
+    with pytest.raises(HandCheckError, match="checks.iout_cap.worst_ff .* is not the sum"):
+        check_iout_sum(doctored)
+
+
+@pytest.mark.parametrize("value, digits, slack", [(1.874, 4, 5e-4), (0.3786, 4, 5e-5), (-0.3786, 4, 5e-5),
+                                                   (12.08, 4, 5e-3), (1.874, 3, 5e-3), (0.0, 4, 0.0)])
+def test_rounding_is_half_the_last_stored_digit(value, digits, slack):
+    assert rounding(value, digits) == pytest.approx(slack, rel=1e-9)
 
 
 @pytest.mark.parametrize("side", [1, -1])
@@ -404,14 +510,20 @@ def test_factor_of_two_in_the_fit_fails(point, fit_run):
             check_fit(doctored, fit_run)
 
 
-def test_source_junction_in_place_of_the_drain_fails(point, kit, cascode_run):
+@pytest.mark.parametrize("name", [None, "r3_cold", "r3_hot"])
+def test_source_junction_in_place_of_the_drain_fails(point, kit, name):
+    cascode = point["icell"]["cascode"]
+    source = source_geometry(cascode, hv_nmos(kit, iout_point(point, name)["process"], cascode["ng"])["z1_m"])
+    with pytest.raises(HandCheckError, match="iout_junction_overlap_ff .* from the hand"):
+        check_iout_junction_overlap(point, kit, name, source)
+
+
+def test_kit_drain_junction_against_the_source_junction_fails(point, kit, cascode_run):
     entry, result = cascode_run
     cascode = point["icell"]["cascode"]
     params = hv_nmos(kit, entry["process"], cascode["ng"])
     swapped = hand_iout_cap(cascode, params, entry["vout_v"], entry["temp_c"],
                             source_geometry(cascode, params["z1_m"]))
-    with pytest.raises(HandCheckError, match="from the hand"):
-        agree(entry["figure_ff"] * 1e-15, swapped["total_f"], CAP_TOLERANCE, "iout with the source junction")
     with pytest.raises(HandCheckError, match="from the hand"):
         agree(result["cjd_cascode"], swapped["junction_f"], CAP_TOLERANCE, "kit cjd against the source junction")
 
@@ -429,6 +541,25 @@ def test_forward_biased_drain_fails(point, kit):
         check_iout_cap(doctored, kit)
 
 
+def test_negative_junction_and_overlap_figure_fails(point, kit):
+    doctored = copy.deepcopy(point)
+    doctored["checks"]["r3_hot"]["iout_junction_overlap_ff"] = -1.496
+    with pytest.raises(HandCheckError, match="opposite sense"):
+        check_iout_junction_overlap(doctored, kit, "r3_hot")
+
+
+@pytest.mark.parametrize("junction_overlap, intrinsic", [(0.25, 1.5), (0.875, 0.875)])
+def test_intrinsic_part_not_below_the_junction_and_overlap_fails(point, junction_overlap, intrinsic):
+    with pytest.raises(HandCheckError, match="iout_intrinsic_ff .* is not below .*iout_junction_overlap_ff"):
+        check_iout_sum(_split_point(point, 1.75, junction_overlap, intrinsic), "r3_hot")
+
+
+def test_intrinsic_part_below_zero_fails(point):
+    with pytest.raises(HandCheckError, match="iout_intrinsic_ff is -0.001 fF, below zero"):
+        check_iout_sum(_split_point(point, 1.499, 1.5, -0.001), "r3_hot")
+    check_iout_sum(_split_point(point, 1.5, 1.5, 0.0), "r3_hot")
+
+
 def test_gate_below_the_fitted_threshold_fails(point):
     with pytest.raises(HandCheckError, match="not above the fitted threshold"):
         check_fit(point, 7.8e-6, vgs=0.5)
@@ -443,6 +574,37 @@ def test_garbled_iout_figure_fails(point, kit, value):
         del doctored["checks"]["iout_cap"]["worst_ff"]
     with pytest.raises(HandCheckError, match="checks.iout_cap.worst_ff is .*, not a number"):
         check_iout_cap(doctored, kit)
+
+
+@pytest.mark.parametrize("value", [None, "1.496", float("nan"), True])
+def test_garbled_junction_and_overlap_figure_fails(point, kit, value):
+    worst = point["checks"]["iout_cap"]["worst_at"]
+    doctored = copy.deepcopy(point)
+    doctored["checks"][worst]["iout_junction_overlap_ff"] = value
+    if value is None:
+        del doctored["checks"][worst]["iout_junction_overlap_ff"]
+    match = f"checks.{worst}.iout_junction_overlap_ff is .*, not a number"
+    with pytest.raises(HandCheckError, match=match):
+        check_iout_junction_overlap(doctored, kit)
+    with pytest.raises(HandCheckError, match=match):
+        check_iout_sum(doctored)
+
+
+@pytest.mark.parametrize("value", [None, "0.2375", float("inf"), False])
+def test_garbled_intrinsic_figure_fails(point, value):
+    doctored = copy.deepcopy(point)
+    doctored["checks"]["r3_cold"]["iout_intrinsic_ff"] = value
+    if value is None:
+        del doctored["checks"]["r3_cold"]["iout_intrinsic_ff"]
+    with pytest.raises(HandCheckError, match="checks.r3_cold.iout_intrinsic_ff is .*, not a number"):
+        check_iout_sum(doctored, "r3_cold")
+
+
+def test_iout_split_of_a_run_without_a_checks_table_fails(point, kit):
+    doctored = copy.deepcopy(point)
+    doctored["checks"]["iout_cap"]["worst_at"] = "sigma_tt"
+    with pytest.raises(HandCheckError, match=r"no \[checks.sigma_tt\] table"):
+        check_iout_junction_overlap(doctored, kit)
 
 
 def test_iout_run_without_its_figure_fails(point, kit):

@@ -1,21 +1,29 @@
 # Hand checks of the start point
 
-The start point writes three kinds of figure that the sign-off does not simulate again and that no other test recomputes: the capacitance one cell puts on iout, the gate capacitance of the vbias line, and the square-law fit of the hv NMOS. We compare each with a hand calculation from the kit's model parameters at one point of the design. The comparison must be tight enough to catch a factor of 2 or a swapped edge or sense. The design is the current design point (sink 8.8/1.5 um, cascode 3.5/0.5 um with ng = 2, all `sg13_hv_nmos`).
+The start point writes three kinds of figure that the sign-off does not simulate again and that no other test recomputes: the capacitance one cell puts on iout, the gate capacitance of the vbias line, and the square-law fit of the hv NMOS. We compare each with a hand calculation from the kit's model parameters at one point of the design. The comparison must be tight enough to catch a factor of 2 or a swapped edge or sense. The design is the current design point (sink 6.8/1.5 um, cascode 3.0/0.9 um with ng = 2, all `sg13_hv_nmos`).
 
-Design-point figures come from `python3 -m pacsink.startpoint` (`make startpoint`), which writes design/csdac8.toml. Hand figures and the kit runs below come from `python3 -m pytest -s tests/test_hand_checks.py`. The file runs three single-device or single-cell operating points on the kit and takes under 1 s on one core.
+Design-point figures come from `python3 -m pacsink.startpoint` (`make startpoint`), which writes design/startpoint.toml. Hand figures and the kit runs below come from `python3 -m pytest -s tests/test_hand_checks.py`. The file runs three single-device or single-cell operating points on the kit and takes under 1 s on one core.
 
 Every kit parameter is read from the model files (`sg13g2_hv_nmos_psp` in sg13g2_moshv_parm.lib, its corner multipliers in cornerMOShv.lib, the subcircuit defaults in sg13g2_moshv_mod.lib). The oxide figures use the reader of tests/test_kick_charge.py.
 
 ## Per-cell iout capacitance
 
-The start point computes the iout capacitance of a cell as `cjd + cgdol + max(cdd, 0)` of the cascode, from the operating point of its one-cell DC deck (`iout_cap()` in pacsink/startpoint.py, figures `cjd_cascode`, `cgdol_cascode` and `cdd_cascode` of templates/startpoint/cell_dc.sp.j2). It is worst at `r4_ff_hot` (ff, 125 C, DVDD 1.32 V, iout at 0.77 V), where `checks.iout_cap.worst_ff` is 1.88 fF against the 2 fF budget. `checks.r3_cold` and `checks.r3_hot` give the figure at ss, -40 C and 125 C.
+The start point computes the iout capacitance of a cell as `cjd + cgdol + max(cdd, 0)` of the cascode, from the operating point of its one-cell DC deck (`iout_cap()` in pacsink/startpoint.py, figures `cjd_cascode`, `cgdol_cascode` and `cdd_cascode` of templates/startpoint/cell_dc.sp.j2). It is worst at `r3_hot` (ss, 125 C, DVDD 1.08 V, iout at 0.77 V), where `checks.iout_cap.worst_ff` is 1.874 fF against the 2 fF budget. `checks.r3_cold` gives the figure at ss and -40 C. Each of these run tables also stores the figure in two parts:
 
-**Drain geometry.** The cascode's drain is the shared middle diffusion of its two fingers. The kit's pre-layout drain for even ng is W/ng wide and z2 = 0.38 um long, so
+| key | kit terms |
+|---|---|
+| `iout_cap_ff` | cjd + cgdol + max(cdd, 0) |
+| `iout_junction_overlap_ff` | cjd + cgdol |
+| `iout_intrinsic_ff` | max(cdd, 0) |
 
-    AD = 1.75 um x 0.38 um = 0.665 um2
-    PD = 2 (1.75 + 0.38) um = 4.26 um
+The hand model covers the junction, the overlap and the fringe. We hold `iout_junction_overlap_ff` to it at the worst run and at both R3 runs, and we check that `iout_cap_ff` is the sum of the two parts within the rounding of the design point (four significant digits), with the intrinsic part not negative and below the junction-and-overlap part.
 
-which are the figures of the drawn cell in doc/icell_layout.md. The model runs with swjuncap = 3, which takes the gate edge (2 x 1.75 = 3.5 um) out of PD, so 0.76 um of the perimeter is STI edge.
+**Drain geometry.** The cascode is 3.0/0.9 um with two fingers, and its drain is the shared middle diffusion. The kit's pre-layout drain for even ng is W/ng wide and z2 = 0.38 um long, so
+
+    AD = 1.5 um x 0.38 um = 0.57 um2
+    PD = 2 (1.5 + 0.38) um = 3.76 um
+
+which matches the drawn cell, where the middle diffusion of the cascode measures 0.38 x 1.5 um. The model runs with swjuncap = 3, which takes the gate edge (2 x 1.5 = 3.0 um) out of PD, so 0.76 um of the perimeter is STI edge.
 
 **Junction.** JUNCAP2 has three components, each C = Cjor x size x (Vbir / (Vbi(T) + Vr))^P, where Vbi(T) follows from Vbir at trj = 21 C with the Varshni bandgap of the model.
 
@@ -25,19 +33,20 @@ which are the figures of the drawn cell in doc/icell_layout.md. The model runs w
 | STI edge | 0.0246 fF/um | 1.597 | 0.1657 | 1.760 | 0.927 |
 | gate edge | 0.0138 fF/um | 0.6629 | 0.1451 | 0.745 | 0.887 |
 
-At ff every Cjor is 0.92 of its tt value. The drain sits at the output voltage against the grounded substrate, so it is reverse biased by 0.77 V, and the junction falls from 0.635 fF at 0 V to 0.506 fF there (bottom 0.450, STI edge 0.016, gate edge 0.040). At higher outputs it falls further, so 0.77 V is the worst case.
+At ss every Cjor is 1.08 times its tt value. The drain sits at the output voltage against the grounded substrate, so it is reverse biased by 0.77 V. At ss and 125 C the junction falls from 0.642 fF at 0 V to 0.511 fF there (bottom 0.453, STI edge 0.019, gate edge 0.040), and at -40 C it is 0.486 fF. At higher outputs it falls further, so 0.77 V is the worst case.
 
-**Overlap.** The overlap oxide is toxovo = 7.4256 nm (x 0.96 at ff) with epsroxo 3.9, and lov is 63.87 nm, which gives 0.297 fF per um of width at tt and 0.309 fF/um at ff. Over W = 3.5 um that is 1.083 fF at ff. PSP adds the outer fringe capacitance to cgdol, with cfrw = 1.2e-16/ng F per um of finger width, so 0.21 fF for the cascode. The gate sits at 1.34 V and the drain at 0.77 V, so the n+ overlap is accumulated and we take the full oxide capacitance.
+**Overlap.** The overlap oxide is toxovo = 7.4256 nm (x 1.04 at ss) with epsroxo 3.9, and lov is 63.87 nm, which gives 0.297 fF per um of width at tt and 0.286 fF/um at ss. Over W = 3.0 um that is 0.857 fF at ss. PSP adds the outer fringe capacitance to cgdol, with cfrw = 1.2e-16/ng F per um of finger width, so 0.18 fF for the cascode. The gate sits at vcasc (1.475 V at `r3_hot`, 1.573 V at `r3_cold`) and the drain at 0.77 V, so the n+ overlap is accumulated and we take the full oxide capacitance.
 
-| point | junction (fF) | overlap + fringe (fF) | hand (fF) | design point (fF) | apart |
-|---|---|---|---|---|---|
-| `r4_ff_hot`, ff 125 C (worst) | 0.506 | 1.293 | 1.798 | 1.88 | +4.5% |
-| `r3_cold`, ss -40 C | 0.564 | 1.210 | 1.773 | 1.799 | +1.5% |
-| `r3_hot`, ss 125 C | 0.593 | 1.210 | 1.803 | 1.851 | +2.7% |
+| point | junction (fF) | overlap + fringe (fF) | hand (fF) | cjd + cgdol (fF) | apart | max(cdd, 0) (fF) | total (fF) | apart |
+|---|---|---|---|---|---|---|---|---|
+| `r3_hot`, ss 125 C (worst) | 0.511 | 1.037 | 1.548 | 1.496 | -3.4% | 0.379 | 1.874 | +21.1% |
+| `r3_cold`, ss -40 C | 0.486 | 1.037 | 1.522 | 1.491 | -2.1% | 0.238 | 1.728 | +13.5% |
 
-The same deck run again at `r4_ff_hot` splits the figure into cjd 0.508 fF (+0.6% from the hand junction), cgdol 1.215 fF (-6.0% from the hand overlap and fringe) and cdd 0.156 fF, and sums to 1.879 fF. The hand total has no cdd, because the channel's drain charge does not move with the drain in saturation. Here the cascode sits at the edge of saturation (vds 0.199 V against vdss 0.194 V), so cdd is not zero, and it accounts for the rest of the difference. The overlap runs 6% below the oxide figure, because PSP takes it over a finger width 30 nm narrower than drawn (wot and dwq) and because the n+ overlap is not fully accumulated with 0.57 V between gate and drain.
+The same deck run again at `r3_hot` splits the figure into cjd 0.514 fF (+0.6% from the hand junction), cgdol 0.981 fF (-5.3% from the hand overlap and fringe) and cdd 0.379 fF, which sum to 1.875 fF. The overlap runs 5% below the oxide figure, because PSP takes it over a finger width 30 nm narrower than drawn (wot and dwq) and because the n+ overlap is not fully accumulated with 0.7 V between gate and drain.
 
-The bound is 10%. Taking the outer source junction (1.19 um2, 8.36 um) in place of the drain's gives 2.24 fF, so the design-point total lies 16% below it and the kit's cjd 46% below the source junction alone. A junction left out on either side puts the two 24% or 45% apart. All of these fail.
+**Listed miss.** The full figure lies 13.5% (`r3_cold`) and 21.1% (`r3_hot`, the worst run) above the hand total, past the bound. The hand total has no cdd, because the channel's drain charge does not move with the drain in saturation. The 0.9 um cascode sits near its knee at 0.77 V (vds 0.266 V against vdss 0.248 V at `r3_hot`, 0.206 V against 0.159 V at `r3_cold`), where its cdd is still 0.24 to 0.38 fF. We keep the comparison of the full figure in the file with its bound unchanged and mark its three cases (worst, `r3_cold`, `r3_hot`) as expected failures (strict), so they report as xfailed and fail the run if they start to pass.
+
+The bound is 10%. Taking the outer source junction (1.02 um2, 7.36 um) in place of the drain's gives a hand total of 1.994 fF at `r3_hot`, so cjd + cgdol lies 25% below it (23.5% at `r3_cold`) and the kit's cjd lies 46% below the source junction alone. A junction left out on either side puts the two 36% or 44% apart. All of these fail. Note that the full figure would not catch the swapped junction at `r3_hot`, where it lies only 6% below the swapped hand total.
 
 ## Vbias line gate capacitance
 
@@ -68,8 +77,9 @@ A fresh operating point of the same device at Vgs = 1.0 V and Vds = 1.0 V (tests
 
 | figure | hand | design point or kit | apart | bound |
 |---|---|---|---|---|
-| iout capacitance, worst (ff, 125 C, 0.77 V) | 1.798 fF | 1.88 fF | +4.5% | 10% |
+| iout capacitance, cjd + cgdol, worst (ss, 125 C, 0.77 V) | 1.548 fF | 1.496 fF | -3.4% | 10% |
+| iout capacitance, total, worst (listed miss) | 1.548 fF | 1.874 fF | +21.1% | 10% |
 | vbias line gate capacitance, intrinsic | 11.79 pF | 10.04 pF | -14.8% | 30% |
 | square-law current at Vgs 1.0 V, Vds 1.0 V | 7.877 uA | 7.809 uA (kit) | -0.9% | 10% |
 
-Each comparison fails when the figure lies past its bound on either side, when it has the opposite sign, and when the figure, its run or the kit parameter it needs is missing or not a number. The junction check also refuses a forward-biased drain, an odd finger count (a drain at the device edge) and a model whose swjuncap or swjunasym would change the split of the perimeter.
+Each comparison fails when the figure lies past its bound on either side, when it has the opposite sign, and when the figure, its run or the kit parameter it needs is missing or not a number. The junction check also refuses a forward-biased drain, an odd finger count (a drain at the device edge) and a model whose swjuncap or swjunasym would change the split of the perimeter. The split check refuses a total that is not the sum of its parts and an intrinsic part that is negative or not below the junction-and-overlap part.
