@@ -4,7 +4,7 @@ The start point writes three kinds of figure that the sign-off does not simulate
 
 Design-point figures come from `python3 -m pacsink.startpoint` (`make startpoint`), which writes design/startpoint.toml. Hand figures and the kit runs below come from `python3 -m pytest -s tests/test_hand_checks.py`. The file runs three single-device or single-cell operating points on the kit and takes under 1 s on one core.
 
-Every kit parameter is read from the model files (`sg13g2_hv_nmos_psp` in sg13g2_moshv_parm.lib, its corner multipliers in cornerMOShv.lib, the subcircuit defaults in sg13g2_moshv_mod.lib). The oxide figures use the reader of tests/test_kick_charge.py.
+Every kit parameter is read from the model files (`sg13g2_hv_nmos_psp` in sg13g2_moshv_parm.lib, its corner multipliers in cornerMOShv.lib, the subcircuit defaults in sg13g2_moshv_mod.lib). The oxide figures come from the model-card reader of pacsink.kit.
 
 ## Per-cell iout capacitance
 
@@ -50,20 +50,20 @@ The bound is 10%. Taking the outer source junction (1.02 um2, 7.36 um) in place 
 
 ## Vbias line gate capacitance
 
-`sizing.vbias_line_intrinsic_pf` is the `cgg` of the sink in the start point's tt run (`sigma_tt`: tt, 27 C, DVDD 1.2 V, iout 1.3 V), times the 288 sites of the matrix. It reads 10.04 pF. `sizing.vbias_line_gate_pf` adds the overlaps `cgsol` and `cgdol` and reads 12.08 pF.
+`sizing.vbias_line_intrinsic_pf` is the `cgg` of the sink in the start point's tt run (`sigma_tt`: tt, 27 C, DVDD 1.2 V, iout 1.3 V), times the 288 sites of the matrix. For the 6.8/1.5 um sink it reads 7.909 pF. `sizing.vbias_line_gate_pf` adds the overlaps `cgsol` and `cgdol` and reads 9.487 pF.
 
-The hand estimate takes Cox = 3.9 e0 / 7.4256 nm = 4.650 fF/um2, so Cox W L = 61.38 fF for the 8.8/1.5 um sink. In saturation the channel holds 2/3 of that, 40.92 fF, and 288 sinks give 11.79 pF. The design-point figure is 14.8% below this. The sink runs in moderate inversion (gm/Id = 10.1 per volt), where the inversion charge is not yet fully formed, so its intrinsic gate capacitance is 0.566 Cox W L in a kit operating point at bias.vbias_v. The same sink at Vgs = 2 V gives 0.679 Cox W L, 1.8% above 2/3, which confirms that the square-law figure is the strong-inversion limit. The bound is 30%, which still catches Cox W L in place of 2/3 of it (+50%).
+The hand estimate takes Cox = 3.9 e0 / 7.4256 nm = 4.650 fF/um2, so Cox W L = 47.43 fF for the sink. In saturation the channel holds 2/3 of that, 31.62 fF, and 288 sinks give 9.107 pF. The design-point figure is 13.2% below this, because the sink runs in moderate inversion, where the inversion charge is not yet fully formed and the intrinsic gate capacitance stays below the strong-inversion limit of 2/3 Cox W L. The bound is 30%, which still catches Cox W L in place of 2/3 of it (+50%).
 
 The hand estimate with overlaps does not agree as well, and the reason is in the figure rather than in the hand calculation. PSP's `cgg` is the intrinsic gate capacitance only, while the overlap and the outer fringe are reported apart as `cgsol` and `cgdol`, and the gate-bulk overlap is not reported at all. The line also charges those.
 
 | per sink | hand (fF) | kit at bias.vbias_v (fF) |
 |---|---|---|
-| intrinsic | 40.92 (2/3 Cox W L) | 34.73 (cgg) |
-| source and drain overlap with fringe | 2 x 8.8 um x (0.297 + 0.12) fF/um = 7.34 | 7.02 (cgsol + cgdol), -4.3% |
+| intrinsic | 31.62 (2/3 Cox W L) | 27.46 (cgg) |
+| source and drain overlap with fringe | 2 x 6.8 um x (0.297 + 0.12) fF/um = 5.67 | 6.05 (cgsol + cgdol), +6.7% |
 | gate-bulk overlap | 0.2522 fF/um x 1.5 um = 0.38 | not reported, hand figure used |
-| line of 288 sinks | 14.01 pF | 12.13 pF |
+| line of 288 sinks | 10.85 pF | 9.60 pF |
 
-The line therefore carries about 12.1 pF of sink gates, 21% more than the intrinsic 10.04 pF. After this comparison the start point was changed to report both, the intrinsic part as `sizing.vbias_line_intrinsic_pf` (which the test checks) and the sum with the overlaps as `sizing.vbias_line_gate_pf` (12.08 pF, without the gate-bulk overlap).
+The line therefore carries about 9.6 pF of sink gates, 21% more than the intrinsic 7.909 pF. The start point reports both, the intrinsic part as `sizing.vbias_line_intrinsic_pf` (which the test checks) and the sum with the overlaps as `sizing.vbias_line_gate_pf` (9.487 pF, without the gate-bulk overlap). These figures come from `pytest -s tests/test_hand_checks.py -k vbias_line` on the start point of commit b53bdd3.
 
 ## Square-law fit
 
@@ -79,7 +79,7 @@ A fresh operating point of the same device at Vgs = 1.0 V and Vds = 1.0 V (tests
 |---|---|---|---|---|
 | iout capacitance, cjd + cgdol, worst (ss, 125 C, 0.77 V) | 1.548 fF | 1.496 fF | -3.4% | 10% |
 | iout capacitance, total, worst (listed miss) | 1.548 fF | 1.874 fF | +21.1% | 10% |
-| vbias line gate capacitance, intrinsic | 11.79 pF | 10.04 pF | -14.8% | 30% |
+| vbias line gate capacitance, intrinsic | 9.107 pF | 7.909 pF | -13.2% | 30% |
 | square-law current at Vgs 1.0 V, Vds 1.0 V | 7.877 uA | 7.809 uA (kit) | -0.9% | 10% |
 
 Each comparison fails when the figure lies past its bound on either side, when it has the opposite sign, and when the figure, its run or the kit parameter it needs is missing or not a number. The junction check also refuses a forward-biased drain, an odd finger count (a drain at the device edge) and a model whose swjuncap or swjunasym would change the split of the perimeter. The split check refuses a total that is not the sum of its parts and an intrinsic part that is negative or not below the junction-and-overlap part.
