@@ -19,7 +19,7 @@ Findings of the first review
      - Code 0 to 255 at tt. Each sink returns its channel charge to vbias when its drain rises from 0 V, far more than its overlap charge, and the whole matrix kicks vbias by over 100 mV.
      - high
      - A cancelling hv NMOS in every cell (gate on vbias, source and drain on the inverted enable), a vbias driver of 1 kOhm or less, vcasc decoupled and driven.
-     - The start point's one-cell kick transient, with its figures in ``checks.r1_*`` of the design point: 3.55 fC per sink at tt without cancellation, and within 0.22 fC of zero with it at all three corners. ``test_kick_charge.py`` compares the 3.55 fC with a DC integration of the sink's gate capacitance (3.56 fC). The kick 2 ns after the edge is at most 3.8 mV, but the peak within the first 0.3 ns (up to 52 mV at turn-off) exceeds the 10 mV budget and stands as ``pacsink:budget:kick_peak``. The sizing search's one-cell transient (``pacsink size``) runs 0 to 255 and 255 to 0 at every locked corner with each cell's share of a driver of output resistance r_out, and holds the vbias error 35 ns after the edge, referred to the output, at 0.1 LSB. At the least infeasible point of the sizing run record (r_out 290 Ohm) that error is 0.020 LSB, and the kick peaks at 47.4 mV with the cancelling device (ff_cold, 255 to 0) and at 71.1 mV without it (ff_cold, 0 to 255). Without the cancelling device the slowest 0 to 255 step takes 42.2 ns (ff_cold), against 38.97 ns (ss_hot) with it. ``test_sizing.py`` compares the raw kick of this deck at tt with the start point's kick bench (71.0 against 72.3 mV on, 59.0 against 58.9 mV off). The settling row on 0 to 255 is ``csdac8:spec:settling``.
+     - The start point's one-cell kick transient, with its figures in ``checks.r1_*`` of the start point: 3.044 fC per 6.8/1.5 um sink at tt without cancellation, and within 0.13 fC of zero with it at all three corners. ``test_kick_charge.py`` compares the 3.044 fC with a DC integration of the sink's gate capacitance (3.044 fC). The kick 2 ns after the edge is at most 2.5 mV, but the peak within the first 0.3 ns (up to 42 mV at turn-off) exceeds the 10 mV budget and stands as ``pacsink:budget:kick_peak``. The sizing search's one-cell transient (``pacsink size``) runs 0 to 255 and 255 to 0 at every locked corner with each cell's share of a driver of output resistance r_out, and holds the vbias error 35 ns after the edge, referred to the output, at 0.1 LSB. At the least infeasible point of the sizing run record (r_out 290 Ohm) that error is 0.020 LSB, and the kick peaks at 47.4 mV with the cancelling device (ff_cold, 255 to 0) and at 71.1 mV without it (ff_cold, 0 to 255). Without the cancelling device the slowest 0 to 255 step takes 42.2 ns (ff_cold), against 38.97 ns (ss_hot) with it. ``test_sizing.py`` compares the raw kick of this deck at tt with the start point's kick bench (71.0 against 72.3 mV on, 59.0 against 58.9 mV off). The settling row on 0 to 255 is ``csdac8:spec:settling``.
    * - R2
      - Code 255 to 0 at tt. The cascode conducts below threshold while it charges its own source, so the output tail falls as 1/t and misses 0.5 LSB at 40 ns.
      - high
