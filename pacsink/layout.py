@@ -81,8 +81,8 @@ def snap(value):
 def tracks(width=None, height=None):
     """Lines that abut from cell to cell: layer, direction, and low and high edge in um across it.
 
-    Every line spans the whole pitch along its direction. The vss plate on Metal3 is open for
-    1 um around the iout column."""
+    Every line spans the whole pitch along its direction. The vss plate on Metal3 below the band
+    stops short of both side edges, so it is drawn by the cell and not listed here."""
     width = WIDTH if width is None else width
     height = HEIGHT if height is None else height
     band_top = height - 0.85 - LV_ROOM - CHANNEL - LV_ABOVE_BAND
@@ -95,11 +95,10 @@ def tracks(width=None, height=None):
         result[name] = {"layer": "Metal2", "runs": "horizontal", "low": snap(y), "high": snap(y + track_width)}
         y += track_width
     result["shield"] = {"layer": "Metal3", "runs": "horizontal", "low": result["vss_a"]["low"], "high": result["vss_c"]["high"]}
-    result["plate"] = {"layer": "Metal3", "runs": "horizontal", "low": PLATE_BOTTOM, "high": result["vss_a"]["low"]}
     result["vss_bottom"] = {"layer": "Metal1", "runs": "horizontal", "low": 0.0, "high": RAIL}
     result["vss_top"] = {"layer": "Metal1", "runs": "horizontal", "low": snap(height - RAIL), "high": height}
     result["vss_spine"] = {"layer": "Metal1", "runs": "vertical", "low": 0.0, "high": SPINE}
-    iout = snap(width - 0.95)
+    iout = snap(width - 0.7)
     col = snap(LV_LEFT + 2.3)
     for name, x in (("iout", iout), ("col_n", col)):
         half = COLUMN_WIDTH[name] / 2

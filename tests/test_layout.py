@@ -3,7 +3,7 @@ import copy
 import klayout.db as klayout_db
 import pytest
 
-from pacsink import cells, design, layout, netlist
+from pacsink import capacitance, cells, design, layout, netlist
 from pacsink.cells import icell
 
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5"}
@@ -128,3 +128,89 @@ def test_command_reports_a_bad_design_file(tmp_path, capsys):
     bad.write_text('[icell.sink]\nw_um = "wide"\n')
     assert layout.main(["--design", str(bad), "--out", str(tmp_path)]) == 1
     assert "icell" in capsys.readouterr().err
+
+
+# IOUT COLLECTOR
+def region(cell, layer, net):
+    found = klayout_db.Region()
+    for name, shapes in cell.nets[layer]:
+        if name == net:
+            found += shapes
+    return found
+
+
+@pytest.fixture(scope="module")
+def drawn(built):
+    return capacitance.Cell(built / "icell.gds")
+
+
+def test_collector_runs_edge_to_edge_on_its_track(drawn):
+    track = layout.tracks()["iout"]
+    d = drawn.dbu
+    column = klayout_db.Region(klayout_db.Box(round(track["low"] / d), 0, round(track["high"] / d), round(layout.HEIGHT / d)))
+    assert track["layer"] == "Metal4"
+    assert (column - drawn.net["Metal4"]).is_empty()
+
+
+def test_plate_is_open_a_micron_around_the_collector_below_the_band(drawn):
+    track = layout.tracks()
+    d = drawn.dbu
+    low, high = round(track["iout"]["low"] / d), round(track["iout"]["high"] / d)
+    band_low, band_high = round(track["shield"]["low"] / d), round(track["shield"]["high"] / d)
+    plate = region(drawn, "Metal3", "vss")
+    pitch = round(layout.WIDTH / d)
+    row = plate + plate.moved(pitch, 0) + plate.moved(-pitch, 0)
+    margin = round(1.0 / d)
+    assert (row & klayout_db.Region(klayout_db.Box(low - margin, 0, high + margin, band_low))).is_empty()
+    assert (klayout_db.Region(klayout_db.Box(low, band_low, high, band_high)) - plate).is_empty()
+
+
+@pytest.mark.parametrize("variant", ["design point", "large sink"])
+def test_collector_near_vbias_and_vcasc_only_over_the_shield(point, tmp_path, variant):
+    if variant == "large sink":
+        point = large_sink(point)
+    layout.build(point, tmp_path)
+    cell = capacitance.Cell(tmp_path / "icell.gds")
+    reach = cell.net["Metal4"].sized(round(icell.PLATE_COVER / cell.dbu))
+    shield = region(cell, "Metal3", "vss")
+    assert not (reach & region(cell, "Metal2", "vcasc")).is_empty()
+    for layer in ("GatPoly", "Metal1", "Metal2"):
+        for net in ("vbias", "vcasc"):
+            below = reach & region(cell, layer, net)
+            assert (below - shield).is_empty(), f"{net} on {layer} beside the collector without the shield"
+
+
+def test_dummy_has_the_same_shield(built):
+    sheets = []
+    for name in ("icell", "icell_dummy"):
+        gds, tops = read(built / f"{name}.gds")
+        sheets.append(klayout_db.Region(tops[0].begin_shapes_rec(gds.layer(30, 0))).merged())
+    assert (sheets[0] ^ sheets[1]).is_empty()
+
+
+def test_collector_beside_the_cascode_gates_is_refused(point, tmp_path, monkeypatch):
+    seen = {}
+    draw_shield = icell.draw_shield
+
+    def spy(canvas, track, hv, risers):
+        nearest = max(segment.x for segment in risers) + layout.LINE / 2
+        seen["limit"] = max(nearest, hv.cascode.gates[-1][1]) + icell.PLATE_COVER
+        return draw_shield(canvas, track, hv, risers)
+
+    def column_at(low):
+        def tracks(width=None, height=None):
+            result = layout.tracks(width, height)
+            result["iout"] = dict(result["iout"], low=low, high=layout.snap(low + layout.COLUMN_WIDTH["iout"]))
+            return result
+
+        return tracks
+
+    monkeypatch.setattr(icell, "draw_shield", spy)
+    layout.build(point, tmp_path)
+    limit = layout.snap(seen["limit"])
+    assert limit < layout.tracks()["iout"]["low"]
+    monkeypatch.setattr(icell, "tracks", column_at(limit))
+    layout.build(point, tmp_path)
+    monkeypatch.setattr(icell, "tracks", column_at(limit - layout.GRID))
+    with pytest.raises(layout.LayoutError, match="comes within 0.2 um of the cascode gates or the vcasc riser"):
+        layout.build(point, tmp_path)

@@ -46,7 +46,8 @@ HV_GAPS = {"cascode": 0.7, "switch": 0.6, "sink": 0.5}  # Activ gap to the next 
 FINGER_MIN = 0.6
 LV_SHIFT = 0.5
 LV_SHIFTS = 8
-PLATE_GAP = 0.3  # the plate's opening under iout stops this far below vss_a
+PLATE_COVER = 0.2  # plate beyond the gate risers on the side of the iout column
+NEXT_OPENING = 1.5  # plate opening along the left edge, for the iout column of the next cell
 
 
 # NETLISTS
@@ -120,8 +121,8 @@ def _draw(layout, cell, point, dummy, lv_left):
     track = tracks()
     draw_tracks(canvas, track)
     logic, hv = draw_devices(canvas, point["icell"], track, lv_left)
-    draw_wiring(canvas, point["icell"], logic, hv, track, dummy)
-    draw_shield(canvas, track)
+    risers = draw_wiring(canvas, point["icell"], logic, hv, track, dummy)
+    draw_shield(canvas, track, hv, risers)
     draw_ports(canvas, track, dummy)
     return cell
 
@@ -282,7 +283,7 @@ def place_hv_row(canvas, cell):
 def draw_wiring(canvas, cell, logic, hv, track, dummy):
     feeds, input_risers = wire_logic(canvas, cell, logic, track, dummy)
     strips = wire_hv_row(canvas, hv, track, dummy)
-    route_feeds(canvas, hv, strips, feeds, input_risers, track, dummy)
+    return route_feeds(canvas, hv, strips, feeds, input_risers, track, dummy)
 
 
 def wire_logic(canvas, cell, logic, track, dummy):
@@ -407,10 +408,10 @@ def wire_hv_row(canvas, hv, track, dummy):
     iout_x = _centre(track["iout"])
     y_iout = HV_BOTTOM + 0.3
     iout_vias = [stripe_via(canvas, cascode, i, y_iout) for i in cascode.odd()]
-    canvas.box(
-        "Metal2", min(iout_vias + [iout_x]) - CUT_PAD / 2, y_iout - 0.25, max(iout_vias + [iout_x]) + CUT_PAD / 2, y_iout + 0.25
-    )
+    strap = iout_vias + [iout_x]
+    canvas.box("Metal2", min(strap) - CUT_PAD / 2, y_iout - JOG / 2, max(strap) + CUT_PAD / 2, y_iout + JOG / 2)
     canvas.via("Via2", iout_x, y_iout)
+    # The Metal3 pad is taller than the via pad to meet the 0.144 um2 minimum area (M3.d).
     canvas.box("Metal3", iout_x - CUT_PAD / 2, y_iout - 0.25, iout_x + CUT_PAD / 2, y_iout + 0.25)
     canvas.via("Via3", iout_x, y_iout)
 
@@ -420,7 +421,7 @@ def wire_hv_row(canvas, hv, track, dummy):
 
 def route_feeds(canvas, hv, strips, feeds, input_risers, track, dummy):
     """Bring en, en_n and ncas down to their hv devices through the jog rows, and the vbias and vcasc
-    gate risers up to their tracks."""
+    gate risers up to their tracks; returns the gate risers."""
     cancel, sink, switch, cascode = hv.devices
     strap_low = HV_BOTTOM - 0.44
     ncas_x = snap((switch.right + cascode.left) / 2)
@@ -497,18 +498,37 @@ def route_feeds(canvas, hv, strips, feeds, input_risers, track, dummy):
         canvas.via("Via1", low.x, row)
         canvas.box("Metal2", min(feed.x, low.x) - CUT_PAD / 2, row - JOG / 2, max(feed.x, low.x) + CUT_PAD / 2, row + JOG / 2)
 
+    return vbias_risers + [vcasc_riser]
+
 
 # SHIELD
-def draw_shield(canvas, track):
-    """The vss sheet on Metal3 over the hv row and the band."""
+def draw_shield(canvas, track, hv, risers):
+    """The vss sheet on Metal3 over the hv row and the band, open beside the iout column."""
     import klayout.db as db
 
     d = canvas.layout.dbu
-    iout_x = _centre(track["iout"])
-    # The plate stops short of the iout column outside the band, to keep the collector's capacitance down.
-    hole = (iout_x - 0.5, 0, iout_x + 0.5, track["vss_a"]["low"] - PLATE_GAP)
+    iout = track["iout"]
+    top = track["vss_a"]["low"]
+    nearest = max(risers, key=lambda segment: segment.x)
+    riser_edge = snap(nearest.x + LINE / 2 + PLATE_COVER)
+    if max(riser_edge, snap(hv.cascode.gates[-1][1] + PLATE_COVER)) > iout["low"] + 1e-9:
+        raise LayoutError(
+            f"the iout column at x = {iout['low']:.2f} um comes within {PLATE_COVER} um of the cascode gates "
+            f"or the {nearest.net} riser"
+        )
+    left_edge = min(NEXT_OPENING, snap(hv.cancel.left - PLATE_COVER))
+
+    # Below the band the plate stops PLATE_COVER beyond the gate risers. It is open from there to the
+    # right edge, over the cascode's fingers and along the left edge, where the next cell's iout column
+    # runs, because plate edges close to the collector and plate over its drain strap load iout most.
+    openings = (
+        (riser_edge, 0, WIDTH, top),
+        (hv.cascode.left, 0, WIDTH, hv.cascode.top),
+        (0, 0, left_edge, top),
+    )
     plate = db.Region(db.Box(0, round(PLATE_BOTTOM / d), round(WIDTH / d), round(track["shield"]["high"] / d)))
-    plate -= db.Region(db.Box(*(round(snap(v) / d) for v in hole)))
+    for box in openings:
+        plate -= db.Region(db.Box(*(round(snap(value) / d) for value in box)))
     canvas.region("Metal3", plate)
 
 

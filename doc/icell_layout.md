@@ -34,12 +34,11 @@ Positions are the low and high edge across the line, in um from the cell's lower
 | dvdd | Metal2 | horizontal | 15.63 | 16.13 |
 | vss (top rail) | Metal1 | horizontal | 19.38 | 20.00 |
 | vss shield | Metal3 | horizontal | 11.45 | 14.37 |
-| vss plate | Metal3 | horizontal | 0.90 | 11.45 |
 | vss spine | Metal1 | vertical | 0.00 | 0.40 |
 | col_n | Metal4 | vertical | 3.75 | 4.05 |
-| iout | Metal4 | vertical | 18.95 | 19.15 |
+| iout | Metal4 | vertical | 19.20 | 19.40 |
 
-The shield and the plate form one vss sheet on Metal3 over the band and the hv row. The plate is open 0.5 um either side of the iout column below 11.15 um, because a plate under the collector added capacitance on iout. Metal5 and TopMetal1 are left free for the matrix's vss and avdd mesh.
+The shield and the plate below it form one vss sheet on Metal3. The shield runs edge to edge over the band. The plate covers the hv row from 0.90 um up to the shield, but it stops short of both side edges, so it is drawn by the cell and is not among the lines of `tracks()`. On the right it ends 0.2 um beyond the rightmost gate riser, which is the vcasc riser (18.07 um at the design point), and below the top of the cascode's Activ it ends at the cascode's left edge. On the left it starts 1.5 um in, or 0.2 um left of the cancel device if that is nearer, so the iout column of the cell to the left also runs in an opening. Metal5 and TopMetal1 are left free for the matrix's vss and avdd mesh. A strap of that mesh laid across the collector would add to iout (on Metal5 of the order of 0.05 to 0.09 fF per um of strap width, by the extraction tables), so the mesh should run along the columns, between the collectors.
 
 ## Ports
 
@@ -68,9 +67,13 @@ Each vbias shape is kept apart from the select lines as follows.
 
 The logic outputs en and en_n and the pull-up drain ncas cross the band on Metal1 under the tracks, vbias included, and their Metal2 jogs pass over the vbias risers. They are not select lines. In the extraction of the current design point the wiring between vbias and en is 0.13 fF, to en_n 0.44 fF (most of it in the cancel device's own straps) and to ncas 0.17 fF. Because en and en_n switch in opposite directions, their difference of 0.31 fF adds to the cancel device's charge, and the cancel sizing should be checked on the extracted cell.
 
+The iout column crosses the vbias and vcasc tracks only over the shield. Below the band it runs in the opening of the plate, at least 0.2 um clear of the cascode gates and of the vcasc riser, which stays under the plate. The generator refuses a column that comes closer. The Metal2 drain strap still passes over the cascode's outer gate finger, which no route from the middle drain to the column can avoid.
+
 ## iout
 
-The cascode drain is the only device terminal on iout. For ng = 2 it is the shared middle diffusion. The drain reaches the column through one Via1 to Via3 stack in the opening of the plate. The extraction of the current design point (sink 8.8/1.5 um, cascode 3.5/0.5 um with ng = 2) gives 2.56 fF of wiring on iout per cell. About 2.1 fF of that, to vss, comes from the 20 um of collector column that every cell contributes to the matrix. Another 0.28 fF goes to ncas, because the stack sits over the cascode's outer source stripe. The drain junction is 0.665 um2 with 4.26 um of perimeter.
+The cascode drain is the only device terminal on iout. For ng = 2 it is the shared middle diffusion. A Via1 on the drain stripe lands on a Metal2 strap 0.3 um high, which runs over the outer gate finger and source stripe to the column. There a Via2 and Via3 stack with a 0.29 x 0.5 um Metal3 pad (the Metal3 minimum area is 0.144 um2) reaches the column. The column is 0.2 um wide, the Metal4 minimum, and runs the full 20 um height at 19.20 to 19.40 um, 1.13 um from the plate edge on its left and 0.6 um from the right edge of the cell.
+
+At the design point (sink 6.8/1.5 um, cascode 3.0/0.9 um with ng = 2) the extraction gives 2.007 fF of wiring on iout per cell, against 2.572 fF with the start point's layout, where the column stood in a 1 um slot of the plate. By the hand calculation (iout capacitance of the unit cell, Hand calculation of the wiring) 1.43 fF of that is the column and 0.58 fF the drain stripe, strap and stack. Another 0.20 fF goes to ncas, mostly the sidewall of the drain stripe to the source stripes beside it and the strap over the outer source stripe. The drain junction is 0.57 um2 with 3.76 um of perimeter (ad and pd of the extracted devices).
 
 ## Sizes the pitch accepts
 
@@ -97,9 +100,11 @@ These results come from `signoff run signoff/csdac8.toml --only drc,lvs,pex -v`,
 | design/csdac8.toml (sink 8.8/1.5 um, ng 1) | pass, both cells | 13 devices, 8 ports match | 65.3 fF | 14 devices, 68 capacitors, no resistors |
 | large sink (sink 16/3 um ng 2, cancel 8/3 um, switch 6/0.45 um ng 2) | pass, both cells | 13 devices, 8 ports match | 74.5 fF | 16 devices, 69 capacitors, no resistors |
 
-The dummy is refused by signoff's lvs with "the schematic holds no device", because `icell_dummy.spice` is an empty subcircuit. With a schematic that lists the 13 devices with every terminal on vss, lvs passes with "13 devices and 1 ports match" at both design points.
+The dummy was then refused by signoff's lvs with "the schematic holds no device", because `icell_dummy.spice` was an empty subcircuit. With a schematic that lists the 13 devices with every terminal on vss, lvs passes with "13 devices and 1 ports match" at both design points.
 
-We also drew 27 random design points inside the limits above with the final generator. For each we placed a 4 by 3 array of dummies and unit cells, ran drc and lvs on the two cells (the dummy against the listed-device schematic) and drc on the array. All passed. The same runs refused 21 further points with the size errors described above.
+We also drew 27 random design points inside the limits above with that generator. For each we placed a 4 by 3 array of dummies and unit cells, ran drc and lvs on the two cells (the dummy against the listed-device schematic) and drc on the array. All passed. The same runs refused 21 further points with the size errors described above.
+
+After the iout redraw, `signoff run signoff/csdac8.toml --only drc,lvs,pex,spec` at the design point (sink 6.8/1.5 um, switch 8/0.45 um, cascode 3.0/0.9 um with ng 2) passes drc for both cells and lvs with 13 devices and 8 ports for icell and 13 devices and 1 port for icell_dummy, and pex gives 64.7 fF of wiring for icell. In a copy of the repository we drew the large sink point above and 12 random design points inside the limits, placed each in a 4 by 3 array of dummies and unit cells, and ran `signoff run --only drc,lvs` with the array as an extra cell. drc passed on both cells and the array and lvs on both cells at every point. `tests/test_layout.py` checks that the column runs edge to edge on its track, that no plate lies within 1 um of it below the band in a row of cells, that it comes near vbias and vcasc shapes only over the shield, that the dummy carries the same Metal3, and that a column moved one grid step closer to the cascode gates than 0.2 um is refused.
 
 ## Not drawn yet
 

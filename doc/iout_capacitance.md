@@ -17,56 +17,75 @@ at a single frequency f = 1 MHz. The figures are read with the cell on (select i
 | `cout_off_1v3_ff` | off | 1.3 V | icell_cap_off_1v3 (3.7 fF) |
 | `cout_off_3v3_ff` | off | 3.3 V | icell_cap_off_3v3 (3.7 fF) |
 
-We chose 1 MHz because it is far below every pole inside the cell. The largest extracted resistance on iout is 34 Ohm against a few fF, and the inner nodes (ncas, nsink, the logic outputs) sit at a switch resistance or 1/gm of some kOhm against a few fF. The output conductance of the cell only adds to the real part of the current. At 4 fF and 1 MHz the imaginary current is 25 nA, far above the solver's error. We ran the extracted tt, 27 C deck again at other frequencies (the deck that `signoff sim signoff/csdac8.toml icell_cap --corner tt --at temp=27` leaves in `build/signoff/csdac8.sim.icell_cap/`, with the frequency edited, run with ngspice):
+We chose 1 MHz because it is far below every pole inside the cell. The largest extracted resistance on iout is 36 Ohm against a few fF, and the inner nodes (ncas, nsink, the logic outputs) sit at a switch resistance or 1/gm of some kOhm against a few fF. The output conductance of the cell only adds to the real part of the current. At 4 fF and 1 MHz the imaginary current is 25 nA, far above the solver's error. We ran the extracted tt, 27 C deck of the final layout again at other frequencies (the deck that `signoff sim signoff/csdac8.toml icell_cap --corner tt --at temp=27` writes, with the frequency edited, run with ngspice):
 
 | frequency | on, 1.3 V | on, 3.3 V | off, 1.3 V | off, 3.3 V |
 |---|---|---|---|---|
-| 100 kHz | 3.7964 fF | 3.5024 fF | 3.8515 fF | 3.6058 fF |
-| 1 MHz | 3.7964 fF | 3.5024 fF | 3.8515 fF | 3.6058 fF |
-| 100 MHz | 3.7968 fF | 3.5029 fF | 3.8515 fF | 3.6058 fF |
-| 1 GHz | 3.8238 fF | 3.5397 fF | 3.8506 fF | 3.6049 fF |
+| 100 kHz | 3.1348 fF | 2.8205 fF | 3.1200 fF | 2.9099 fF |
+| 1 MHz | 3.1348 fF | 2.8205 fF | 3.1200 fF | 2.9099 fF |
+| 100 MHz | 3.1352 fF | 2.8220 fF | 3.1200 fF | 2.9099 fF |
+| 1 GHz | 3.1491 fF | 2.8899 fF | 3.1195 fF | 2.9094 fF |
 
-The figures agree within 0.02% up to 100 MHz. Only at 1 GHz does the on cell move, by 0.7%, as its inner nodes start to show.
+The figures agree within 0.06% up to 100 MHz. Only at 1 GHz does the on cell move, by 0.5% at 1.3 V and 2.5% at 3.3 V, as its inner nodes start to show.
 
 ## Results on the extracted cell
 
 The figures below came from
 
+    python3 -m pacsink.layout
     python3 -m pacsink.benches
-    signoff run signoff/csdac8.toml --only spec
+    signoff run signoff/csdac8.toml --only drc,lvs,pex,spec
 
-at the design point of the current start point (sink 8.8/1.5 um, switch 4/0.45 um, cascode 3.5/0.5 um with 2 fingers). Each entry gives the extracted figure, the schematic figure from `signoff sim signoff/csdac8.toml icell_cap --schematic`, and their difference, which we take as the wiring. All values are in fF.
+with the final layout (Layouts tried, layout 3) at the design point of the current start point (sink 6.8/1.5 um, switch 8/0.45 um, cascode 3.0/0.9 um with 2 fingers). Each entry gives the extracted figure, the schematic figure from `signoff sim signoff/csdac8.toml icell_cap --schematic --corner tt,ss_hot,ff_cold --at temp=-40,27,125`, and their difference, which we take as the wiring. All values are in fF.
 
 | corner | temperature | on, 1.3 V | on, 3.3 V | off, 1.3 V | off, 3.3 V |
 |---|---|---|---|---|---|
-| tt | -40 C | 3.794 / 1.798 / 1.996 | 3.502 / 1.486 / 2.016 | 3.856 / 1.665 / 2.191 | 3.606 / 1.383 / 2.223 |
-| tt | 27 C | 3.796 / 1.798 / 1.998 | 3.502 / 1.487 / 2.016 | 3.852 / 1.658 / 2.193 | 3.606 / 1.382 / 2.224 |
-| tt | 125 C | 3.823 / 1.823 / 2.000 | 3.511 / 1.496 / 2.015 | 3.847 / 1.651 / 2.196 | 3.604 / 1.379 / 2.225 |
-| ss_hot | -40 C | 3.805 / 1.804 / 2.001 | 3.524 / 1.506 / 2.018 | 3.868 / 1.671 / 2.196 | 3.629 / 1.403 / 2.225 |
-| ss_hot | 27 C | 3.806 / 1.803 / 2.003 | 3.524 / 1.506 / 2.018 | 3.865 / 1.667 / 2.198 | 3.628 / 1.403 / 2.226 |
-| ss_hot | 125 C | 3.813 / 1.807 / 2.006 | 3.523 / 1.505 / 2.018 | 3.863 / 1.662 / 2.201 | 3.627 / 1.400 / 2.227 |
-| ff_cold | -40 C | 3.812 / 1.822 / 1.990 | 3.489 / 1.475 / 2.014 | 3.845 / 1.659 / 2.186 | 3.583 / 1.362 / 2.221 |
-| ff_cold | 27 C | 3.869 / 1.881 / 1.989 | 3.515 / 1.503 / 2.012 | 3.839 / 1.651 / 2.188 | 3.583 / 1.361 / 2.222 |
-| ff_cold | 125 C | 3.962 / 1.974 / 1.988 | 3.593 / 1.585 / 2.008 | 3.833 / 1.641 / 2.191 | 3.581 / 1.357 / 2.223 |
+| tt | -40 C | 3.126 / 1.585 / 1.541 | 2.818 / 1.267 / 1.551 | 3.123 / 1.429 / 1.695 | 2.910 / 1.188 / 1.722 |
+| tt | 27 C | 3.135 / 1.593 / 1.541 | 2.820 / 1.270 / 1.551 | 3.120 / 1.424 / 1.696 | 2.910 / 1.188 / 1.722 |
+| tt | 125 C | 3.215 / 1.675 / 1.541 | 2.852 / 1.303 / 1.549 | 3.117 / 1.418 / 1.699 | 2.908 / 1.185 / 1.723 |
+| ss_hot | -40 C | 3.134 / 1.589 / 1.545 | 2.836 / 1.284 / 1.553 | 3.134 / 1.435 / 1.699 | 2.930 / 1.206 / 1.724 |
+| ss_hot | 27 C | 3.136 / 1.589 / 1.547 | 2.835 / 1.283 / 1.553 | 3.132 / 1.431 / 1.700 | 2.929 / 1.205 / 1.724 |
+| ss_hot | 125 C | 3.152 / 1.602 / 1.550 | 2.836 / 1.282 / 1.553 | 3.130 / 1.427 / 1.703 | 2.928 / 1.203 / 1.725 |
+| ff_cold | -40 C | 3.246 / 1.718 / 1.529 | 2.859 / 1.313 / 1.546 | 3.114 / 1.424 / 1.690 | 2.891 / 1.170 / 1.720 |
+| ff_cold | 27 C | 3.303 / 1.777 / 1.526 | 2.905 / 1.363 / 1.543 | 3.110 / 1.418 / 1.692 | 2.890 / 1.169 / 1.721 |
+| ff_cold | 125 C | 3.351 / 1.823 / 1.528 | 2.933 / 1.391 / 1.542 | 3.104 / 1.410 / 1.695 | 2.889 / 1.167 / 1.722 |
 
-Both rows at 1.3 V are missed at every corner and temperature, by up to 0.26 fF (on, ff_cold, 125 C) and 0.17 fF (off, ss_hot, -40 C). Both rows at 3.3 V are met, with 0.07 to 0.21 fF to spare. The devices change by at most 0.18 fF over corner and temperature, and the wiring by less than 0.02 fF, so the wiring must come down by more than 0.26 fF for the 1.3 V rows to hold.
+All four rows are met at every corner and temperature. The worst figure is 3.351 fF (on, 1.3 V, ff_cold, 125 C), 0.35 fF below the row and 0.15 fF below the 3.5 fF we aimed for. The devices change by up to 0.24 fF over corner and temperature and the wiring by less than 0.03 fF.
 
-The devices alone are well inside the limit. In the off cell they are the cascode's drain junction and gate overlap only. At tt and 27 C the off figure of the schematic (1.658 fF) equals the cascode's `cjd + cgdol` read from its operating point in all seven digits that ngspice prints, and the tests of the bench repeat this check within 1%. The on cell adds 0.14 fF at 1.3 V through the cascode's channel.
+Signoff extracts with the kit's nominal tables at every corner. With the high-capacitance tables (variant hrhc) the hand calculation gives 2.211 fF of wiring instead of 2.016 fF. Added in full to the worst figure, the 0.195 fF would give 3.55 fF, which still meets the row.
 
-## Why the wiring shows as 2.0 to 2.2 fF
+The devices alone are well inside the limit. In the off cell they are the cascode's drain junction and gate overlap only, and the tests of the bench check that the off figure of the schematic equals the cascode's `cjd + cgdol` read from its operating point within 1%. The on cell adds 0.16 to 0.41 fF at 1.3 V through the cascode's channel, most at ff_cold.
 
-The extracted netlist holds 2.56 fF of capacitors on iout, yet the difference to the schematic is 2.0 fF with the cell on and 2.2 fF with it off. Two effects account for this. We removed the capacitors on iout from the extracted netlist of the tt, 27 C run and ran its deck again with ngspice.
+## Layouts tried
+
+The start point's layout missed icell_cap_on_1v3 at 5 of the 9 pairs. We redrew the iout wiring in the steps below. Each row gives the worst figure of each icell_cap row and where it falls, from `signoff run signoff/csdac8.toml --only drc,lvs,pex,spec` on that layout. All values are in fF, and every layout is at the design point above.
+
+| layout | change | on, 1.3 V | on, 3.3 V | off, 1.3 V | off, 3.3 V |
+|---|---|---|---|---|---|
+| 0 | start point: Metal4 column 0.2 um wide at x = 18.95 um, plate open 0.5 um either side of its centre up to 11.15 um, Metal2 strap and Metal3 pad 0.5 um high | 3.904 (ff_cold, 125 C) | 3.486 (ff_cold, 125 C) | 3.699 (ss_hot, -40 C) | 3.495 (ss_hot, -40 C) |
+| 1 | column moved to x = 19.20 um. Plate open from 0.4 um beyond the vcasc riser's via pad to the right edge and over the first 1.0 um of the left edge, up to the shield. Metal2 strap 0.3 um high, Metal3 only the via pad | 3.468 (ff_cold, 125 C) | 3.050 (ff_cold, 125 C) | 3.246 (ss_hot, -40 C) | 3.041 (ss_hot, -40 C) |
+| 2 | as 1, with the Metal3 pad 0.29 x 0.5 um again, because the via pad alone fails M3.d (0.144 um2 at least) | 3.485 (ff_cold, 125 C) | 3.067 (ff_cold, 125 C) | 3.263 (ss_hot, -40 C) | 3.059 (ss_hot, -40 C) |
+| 3 | as 2, with the plate stopping 0.2 um beyond the vcasc riser, open over the cascode's fingers, and open over 1.5 um of the left edge | 3.351 (ff_cold, 125 C) | 2.933 (ff_cold, 125 C) | 3.134 (ss_hot, -40 C) | 2.930 (ss_hot, -40 C) |
+| 4 | as 3, with the column on Metal5 and a Via4 over a Metal4 pad at its foot | 3.249 (ff_cold, 125 C) | 2.830 (ff_cold, 125 C) | 3.030 (ss_hot, -40 C) | 2.826 (ss_hot, -40 C) |
+
+Layout 1 failed drc (M3.d on the Metal3 via pad, in both cells). Layouts 0, 2, 3 and 4 passed drc and lvs for icell and icell_dummy. We kept layout 3. Layout 4 gains another 0.10 fF, but it would take Metal5 from the matrix's vss and avdd mesh, and layout 3 already meets every row with 0.35 fF to spare.
+
+Between these runs we swept the geometry with `signoff extract signoff/csdac8.toml icell` and the hand calculation. Moving the column from x = 19.20 to 19.40 um saved 0.018 fF in the extraction of the lone cell and cost 0.018 fF in the hand calculation of a row of cells (Hand calculation of the wiring), so it stays at 19.20 um. Taking the plate off the whole cascode, vcasc riser included, gave 1.941 fF of wiring against 2.007 fF for layout 3, but it raised the capacitance from iout to vcasc from 0.178 to 0.188 fF. We keep the riser under the plate, because a step on iout couples into vcasc in every cell.
+
+## Why the wiring shows as less than its capacitor sum
+
+The extracted netlist of the final layout holds 2.007 fF of capacitors on iout, yet the difference to the schematic is 1.54 fF with the cell on and 1.70 fF with it off. Two effects account for this. We removed the capacitors on iout from the extracted netlist of the tt, 27 C run and ran its deck again with ngspice.
 
 | tt, 27 C, 1.3 V | on | off |
 |---|---|---|
-| extracted cell | 3.796 fF | 3.852 fF |
-| extracted devices, no capacitors on iout | 1.528 fF | 1.296 fF |
-| schematic | 1.798 fF | 1.658 fF |
+| extracted cell | 3.135 fF | 3.120 fF |
+| extracted devices, no capacitors on iout | 1.328 fF | 1.113 fF |
+| schematic | 1.593 fF | 1.424 fF |
 
-- The schematic devices carry the kit's pre-layout allowance (`pre_layout = 1` widens the gate overlap and adds an outer fringe), while the extracted devices use `pre_layout = 0`. So 0.27 to 0.36 fF of the wiring is already in the schematic figure.
-- With the cell off, the capacitors add exactly their sum (3.852 - 1.296 = 2.556 fF). With the cell on they add 0.29 fF less, which is the 0.28 fF between iout and ncas. ncas is then the cascode's source, and the charge drawn through that capacitance flows back to iout through the cascode channel.
+- The schematic devices carry the kit's pre-layout allowance (`pre_layout = 1` widens the gate overlap and adds an outer fringe), while the extracted devices use `pre_layout = 0`. So 0.27 to 0.31 fF of the wiring is already in the schematic figure.
+- With the cell off, the capacitors add exactly their sum (3.120 - 1.113 = 2.007 fF). With the cell on they add 0.20 fF less, which is the 0.20 fF between iout and ncas. ncas is then the cascode's source, and the charge drawn through that capacitance flows back to iout through the cascode channel.
 
-The sizing search adds the full 2.56 fF to its operating-point estimate of the devices (1.66 fF at tt, 27 C and 1.3 V), which gives 4.22 fF against the 3.80 fF measured here. Its C_dac is therefore about 0.1 pF pessimistic at 256 cells.
+The sizing search still adds 2.56 fF of wiring a cell, the extracted figure of the start point's layout, against 2.007 fF now, which overstates C_dac by a further 0.14 pF at 256 cells.
 
 ## Hand calculation of the wiring
 
@@ -83,28 +102,28 @@ The substrate is counted as vss, as in the extraction. The figures below came fr
 
 | iout layer | to vss | to other nets | total |
 |---|---|---|---|
-| Metal4 collector column | 1.701 fF | 0.078 fF | 1.779 fF |
-| Metal3, Metal2, Metal1 and drain (via stack and landing pads) | 0.340 fF | 0.465 fF | 0.805 fF |
-| all | 2.041 fF | 0.543 fF | 2.584 fF |
+| Metal4 collector column | 1.347 fF | 0.087 fF | 1.434 fF |
+| Metal3, Metal2, Metal1 and drain (via stack, strap and pads) | 0.186 fF | 0.397 fF | 0.582 fF |
+| all | 1.533 fF | 0.484 fF | 2.016 fF |
 
-Of the column, 0.77 fF is fringe onto the Metal3 plate and shield, whose edges stand 0.4 um from the column along the opening, and 0.82 fF is fringe onto the substrate. Another 0.12 fF is fringe onto the Metal1 and Metal2 lines that the column crosses, and 0.08 fF is area, half of it over the shield between 11.15 and 14.37 um. The stack's coupling to other nets is mostly the sidewall of the drain's Metal1 stripe to the cascode's source stripes (ncas, 0.21 fF) and the fringe of that stripe onto the cascode gates (vcasc, 0.10 fF).
+Of the column, 0.88 fF is fringe onto the substrate and 0.35 fF fringe onto Metal3, of which 0.23 fF goes to the shield that the column crosses in the band and 0.12 fF to the plate edge 1.13 um to its left. Another 0.11 fF is fringe onto the Metal1 and Metal2 lines that the column crosses, and 0.07 fF is area, 0.04 fF of it over the shield. The start point's column carried 0.77 fF of fringe onto Metal3, because the plate edges stood 0.4 um from it on both sides. Of the stack, 0.30 fF is the drain's own Metal1 stripe in the cascode PCell (sidewall to the source stripes on ncas, fringe onto the gates on vcasc), 0.21 fF the Metal2 strap and 0.05 fF the Metal3 pad.
 
 Against the extracted netlist, net by net:
 
 | net | hand calculation | extraction |
 |---|---|---|
-| vss | 2.041 fF | 2.074 fF |
-| unlabelled (ncas, nsink) | 0.302 fF | 0.287 fF |
-| vcasc | 0.181 fF | 0.142 fF |
-| dvdd | 0.028 fF | 0.025 fF |
-| prev_n | 0.015 fF | 0.014 fF |
-| row_n | 0.015 fF | 0.014 fF |
-| vbias | 0.001 fF | none |
-| total | 2.584 fF | 2.556 fF |
+| vss | 1.533 fF | 1.579 fF |
+| vcasc | 0.216 fF | 0.178 fF |
+| unlabelled (ncas, nsink) | 0.212 fF | 0.201 fF |
+| dvdd | 0.027 fF | 0.024 fF |
+| prev_n | 0.015 fF | 0.013 fF |
+| row_n | 0.014 fF | 0.013 fF |
+| vbias | below 0.001 fF | none |
+| total | 2.016 fF | 2.007 fF |
 
-The extraction is 1.1% below the hand calculation in total and 1.6% above it for vss. The test compares both within 25%, which an extraction off by a factor of 2 either way would fail. Note that the hand calculation uses the same tables and the same kind of rules as the extractor, so it checks the geometry, the net assignment and the values that reach the netlist, and not the accuracy of the kit's coefficients.
+The extraction is 0.4% below the hand calculation in total and 3.0% above it for vss. The test compares both within 25%, which an extraction off by a factor of 2 either way would fail. Note that the hand calculation uses the same tables and the same kind of rules as the extractor, so it checks the geometry, the net assignment and the values that reach the netlist, and not the accuracy of the kit's coefficients.
 
-Both figures are for the cell alone. In the matrix the next cell's plate continues beyond the cell edge, 0.85 um to the right of the column, where the cell alone has only substrate, so the column will couple a little more to vss there.
+Both figures are for the cell alone, which is what signoff extracts. For a row of cells we ran the hand calculation on a flattened 3 by 3 array of the cell with only the centre column labelled iout, and divided by 3. It gives 2.187 fF a cell (2.763 fF with the start point's layout). The difference of 0.17 fF is the sidewall of the column to the col_n column of the next cell, 4.35 um to its right on Metal4 (0.23 fF), less what that column and the next cell's plate, which starts 2.1 um to the right of the collector, hide from the substrate.
 
 ## Tests
 
