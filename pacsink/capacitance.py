@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from pacsink import design
+from pacsink.layout import LAYERS, TEXT_DATATYPE
 
 KIT_NAME = "ihp-sg13g2"
 GDS = design.ROOT / "build" / "gds" / "icell.gds"
@@ -30,20 +31,9 @@ LEVELS = ("diff", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4")
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 EDGE_LEVELS = ("GatPoly",) + METALS  # diffusion edges are junction perimeter, in the device model
 
-GDS_LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "ThickGateOx": (44, 0),
-}
-LABEL_DATATYPE = 25
+GDS_LAYERS = {name: LAYERS[name] for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2",
+                                              "Metal3", "Via3", "Metal4", "ThickGateOx")}
+LABEL_DATATYPE = TEXT_DATATYPE
 NET = "iout"
 
 # The fringe of an edge is spread over the layer below as the charge of a line held at height h
