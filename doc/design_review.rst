@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The findings R1 to R11 below come from the design review of the plan, held before any block was built. A second reading of the plan and the specification gave the cases S1 to S3. For each finding we keep the failing case, its severity, the fix in the design and the test, run or sign-off row that covers it. A row whose cover is still to be built names the planned bench and has its own row in ``signoff/pending``.
+The findings R1 to R11 below come from the design review of the plan, held before any block was built, and R12 to R16 from its second round after the first drawn cell. A second reading of the plan and the specification gave the cases S1 to S3. For each finding we keep the failing case, its severity, the fix in the design and the test, run or sign-off row that covers it. A row whose cover is still to be built names the planned bench and has its own row in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -70,6 +70,46 @@ Findings of the first review
      - medium
      - Row drivers sized for two rows, row and column edges balanced.
      - Waits for the encoders (``pacsink:cell:thermo15``).
+
+Findings of the second review
+-----------------------------
+
+The second review of the plan came after the first drawn cell and worked with its measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - Code 0 to 255 at tt. The drawn cell hangs 2.0 fF of devices and 2.56 fF of extracted wiring on iout, so C_dac is 1.17 pF before the edge bus and the step needs about 41 ns against the 40 ns row.
+     - high
+     - Single cascode kept. Per-cell iout capacitance at most 3.7 fF at 1.3 V, devices and wiring, shown on the extracted cell before the matrix is drawn.
+     - The ``icell_cap`` rows hold the iout capacitance of one on and one off extracted cell at 1.3 and 3.3 V at 3.7 fF (the note on the iout capacitance of the unit cell). The first drawn wiring gave 3.90 fF at ff_cold and 125 C. After the plate and the collector were redrawn (four layouts, tabled in that note) the worst figure is 3.351 fF, of which 2.007 fF is extracted wiring, against 2.016 fF by a hand calculation from the kit's Magic tables (``test_iout_cap.py``). From it the start point estimates full-scale settling at 39.45 ns against the 40 ns row (C_dac 0.911 pF). The settling row itself waits for the channel (``csdac8:spec:settling``).
+   * - R13
+     - Quiescent at ff_cold, setting 7, 3.63 V. A follower sized for the hot corner and three replica instances already spend 193 uA of the 200 uA before the rest of the generator.
+     - high
+     - A quiescent table of every AVDD branch before sizing, and an output stage with a small standing current or a bias that does not follow rppd.
+     - The sizing search holds an estimate of the replicas and a follower, scaled by 1.25 for an rppd bias at res_bcs and -40 C, at 200 uA, and its least infeasible point spends 194 uA on them with a driver of 290 Ohm. The table itself comes with the Vbias generator (``pacsink:cell:vbias``).
+   * - R14
+     - vbias_out_quarter with an npn13G2 output device moves settling by about 0.2 ns, so the fault cannot fail the settling row.
+     - medium
+     - A second fault entry against the generator's own output-impedance row. The output stage is never weakened.
+     - Not planted yet (``pacsink:fault:vbias_out_quarter``).
+   * - R15
+     - Settling and INL at ff_cold, where the sink runs at gm/I near 11.6 per volt, so 0.5 LSB is 0.169 mV of vbias.
+     - high
+     - Vbias sensitivity restated per corner with the measured gm/I, the driver's residual a 0.1 LSB share, shared ground at most 0.10 Ohm.
+     - The sizing search refers the vbias error 35 ns after the edge to the output with the gm/I measured at each corner (8.0 to 11.6 per volt in its DC runs) and holds it at 0.1 LSB. The ground resistance waits for the matrix (``pacsink:cell:matrix``).
+   * - R16
+     - cascode_half on a 0.5 um cascode plants a 0.25 um device, below the kit's 0.45 um minimum.
+     - medium
+     - Cascode held at 0.9 um or longer, its capacitance carried in the C_dac budget of R12.
+     - The start point's ``CASCODE_L_MIN_UM`` and the sizing search's lower bound on cascode_l. The drawn icell has a 3.0/0.9 um cascode and passes drc, lvs and pex, so its halved copy is a 0.45 um device. The start point's figures with the longer cascode are in the note on the cascode length. The cascode_half faults wait for the channel's compliance and linearity benches (``pacsink:fault:cascode_half_compliance``, ``pacsink:fault:cascode_half_inl``).
 
 Note on R4
 ----------

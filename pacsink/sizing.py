@@ -19,7 +19,10 @@ C_DAC_MAX_PF = startpoint.C_DAC_MAX_F * 1e12
 CELL_IOUT_MAX_FF = startpoint.CELL_IOUT_MAX_F * 1e15
 CELLS_ON_IOUT = startpoint.CELLS_ON_IOUT
 EDGE_BUS_FF = startpoint.EDGE_BUS_F * 1e15
-IOUT_WIRING_FF = 2.56  # extracted iout wiring of the drawn cell, 2.1 fF of it the Metal4 collector
+# What the extracted cell hangs on iout beyond the cascode figure of the DC deck: its wiring, and the parts
+# of the cell the deck does not count. The extracted cell's worst on-cell figure at 1.3 V (3.351 fF at ff_cold
+# and 125 C, icell_cap_on_1v3) less the deck's 1.410 fF there.
+IOUT_WIRING_FF = 1.94
 VBIAS_WIRING_FF = startpoint.LINE_C_PER_CELL * 1e15
 RESIDUAL_MAX_LSB = 0.1  # the vbias driver's share of the settling band at 35 ns
 QUIESCENT_MAX_UA = 200.0

@@ -36,7 +36,7 @@ EDGE_S = 100e-12
 # SETTLING ESTIMATE
 # The start point runs before any layout, so it takes the extracted cell's worst on-cell iout capacitance
 # at 1.3 V from the icell_cap_on_1v3 row of the last sign-off of the drawn cell, renewed with every redraw.
-EXTRACTED_CELL_IOUT_F = 3.90e-15
+EXTRACTED_CELL_IOUT_F = 3.351e-15  # ff_cold, 125 C, after the redraw of the iout wiring
 C_DAC_MAX_F = 1.0e-12  # including the edge bus
 CELL_IOUT_MAX_F = 3.7e-15  # devices and wiring at 1.3 V
 CELLS_ON_IOUT = 256  # every matrix cell but the dummies hangs on iout

@@ -24,4 +24,4 @@ The headroom, the compliance and the load bow all improve. The smaller sink leav
 
 ## Settling estimate
 
-The start point prints the full-scale settling estimate by the single-pole rule from the extracted cell's worst on-cell iout capacitance at 1.3 V, the 5 pF load, an edge bus of 52.8 fF and 2.6 ns for logic and glitches. For the present cell, whose icell_cap_on_1v3 row gave 3.90 fF at ff_cold and 125 C, `make startpoint` at commit b53bdd3 printed 40.33 ns against the 40 ns row (C_dac 1.051 pF, output pole 37.73 ns).
+The start point prints the full-scale settling estimate by the single-pole rule from the extracted cell's worst on-cell iout capacitance at 1.3 V, the 5 pF load, an edge bus of 52.8 fF and 2.6 ns for logic and glitches. With the first wiring the icell_cap_on_1v3 row gave 3.90 fF at ff_cold and 125 C, and `make startpoint` at commit b53bdd3 printed 40.33 ns against the 40 ns row (C_dac 1.051 pF, output pole 37.73 ns). After the redraw of the iout wiring the same row gives 3.351 fF, and `make startpoint` printed 39.45 ns (C_dac 0.911 pF, output pole 36.85 ns).
