@@ -73,7 +73,7 @@ def test_settling_is_near_the_single_pole_figure(evaluated, spec):
 
 def test_c_dac_by_hand(evaluated):
     cout = evaluated.dc["ss_hot_125c"]["cout_ff"]
-    assert at(evaluated, "c_dac", "ss_hot_125c") == pytest.approx((256 * (cout + 2.56) + 52.8) / 1e3, rel=1e-6)
+    assert at(evaluated, "c_dac", "ss_hot_125c") == pytest.approx((256 * (cout + 1.94) + 52.8) / 1e3, rel=1e-6)
 
 
 def test_quiescent_by_hand(evaluated):
