@@ -313,6 +313,13 @@ class Evaluator:
 
     def evaluate(self, points, cancel=(True,)):
         """Every row's samples at every condition for a batch of design points."""
+        # Two vectors of the search can give one design point (a cancelling width snaps to the same grid
+        # step), and their runs would share a folder, so each point runs once.
+        unique = list({point_key(point): point for point in points}.values())
+        if len(unique) < len(points):
+            done = {point_key(item.point): item for item in self.evaluate(unique, cancel)}
+            return [done[point_key(point)] for point in points]
+
         dc = [(point, condition) for point in points for condition in dc_conditions(self.spec)]
         dc_done = self.run([dc_job(self.kit, point, condition, self.numbers) for point, condition in dc], "dc runs")
         by_point = {}

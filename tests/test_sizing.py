@@ -198,3 +198,8 @@ def test_size_refuses_a_garbled_values_file(tmp_path, capsys):
     garbled.write_text("[icell\n")
     assert size.main(["--values", str(garbled), "--build", str(tmp_path / "build")]) == size.FAILED
     assert "not TOML" in capsys.readouterr().err
+
+
+def test_one_design_point_twice_in_a_batch_runs_once(evaluator, start, evaluated):
+    again = evaluator.evaluate([start, dict(start)])
+    assert [item.figures for item in again] == [evaluated.figures, evaluated.figures]
