@@ -83,4 +83,4 @@ Two findings follow.
 
 ## Search cost
 
-The search-cost table in runs/ compares NSGA-II with optuna's TPE on the same problem, the same start point, seed 1 and 120 evaluations each. Neither found a feasible point. TPE reached a violation of 0.933 at its 98th evaluation, while NSGA-II had not left the start point's 1.12 by its 120th. NSGA-II reached 0.877 after 459 evaluations in the full run.
+The search-cost table in runs/ compares NSGA-II with optuna's TPE on the same problem, the same start point, seed 1 and 120 evaluations each, after the redraw. Neither found a feasible point. NSGA-II reached a violation of 0.818 at its 117th evaluation and TPE 0.878 at its 107th, and NSGA-II went on to 0.729 at evaluation 467 of the full run. Before the redraw the order was the other way round (TPE 0.933 at evaluation 98, NSGA-II still at the start point's 1.12 after 120), so one seed and one budget say little about which sampler is cheaper here.

@@ -4,5 +4,5 @@ The table was made by `python -m pacsink.size --compare runs/search_cost.md --ev
 
 | Method | Evaluations | First feasible at | Front complete at | Front size | Chosen feasible | Least violation | Reached at | area (um2) | c_dac (pF) | quiescent (uA) | full_scale (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| nsga2 | 120 | none | none | 0 | no | 1.121 | 60 | 394.7 | 1.308 | 152.1 | 0.04424 |
-| tpe | 120 | none | none | 0 | no | 0.9326 | 98 | 396.5 | 0.9473 | 194.1 | 0.04421 |
+| nsga2 | 120 | none | none | 0 | no | 0.8178 | 117 | 399.3 | 0.92 | 194.1 | 0.0648 |
+| tpe | 120 | none | none | 0 | no | 0.8779 | 107 | 404 | 1.08 | 199.9 | 0.05663 |
