@@ -83,4 +83,4 @@ Two findings follow.
 
 ## Search cost
 
-The search-cost table in runs/ compares NSGA-II with optuna's TPE on the same problem, the same start point, seed 1 and 120 evaluations each, after the redraw. Neither found a feasible point. NSGA-II reached a violation of 0.818 at its 117th evaluation and TPE 0.878 at its 107th, and NSGA-II went on to 0.729 at evaluation 467 of the full run. Before the redraw the order was the other way round (TPE 0.933 at evaluation 98, NSGA-II still at the start point's 1.12 after 120), so one seed and one budget say little about which sampler is cheaper here.
+The search-cost table in runs/ compares NSGA-II with optuna's TPE on the same problem, the same start point, seed 1 and 120 evaluations each, after the redraw. Neither found a feasible point. NSGA-II reached a violation of 0.818 at its 117th evaluation and TPE 0.878 at its 107th, and NSGA-II went on to 0.729 at evaluation 467 of the full run. Before the redraw the order was the other way round in the table of commit 35f63a4 (TPE 0.933 at evaluation 98, NSGA-II still at the start point's 1.12 after 120), so one seed and one budget say little about which sampler is cheaper here.
