@@ -6,7 +6,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from pacsink import design, layout, netlist, ngspice, settling, startpoint, worst
+import numpy
+
+from pacsink import layout, ngspice, settling, startpoint, worst
 from pacsink import kit as kits
 from pacsink.cells import icell
 from pacsink.startpoint import Condition
@@ -157,7 +159,7 @@ def dc_job(kit, point, condition, numbers, models=True):
     deck = ngspice.render(
         "cell_dc.sp.j2", TEMPLATES, title=condition.name, fmt=_fmt,
         libraries=_libraries(kit, condition) if models else [], temp=condition.temp,
-        cells=netlist.render_icell(point) if models else None, dvdd=_fmt(condition.dvdd), avdd=_fmt(condition.avdd),
+        cells=icell.render(point) if models else None, dvdd=_fmt(condition.dvdd), avdd=_fmt(condition.avdd),
         servo_vout=SERVO_VOUT_V, current=f"{numbers['unit_current_ua'] * 1e-6:.10g}", vcasc_offset=offset,
         vbias_guess=0.8, vout_min=numbers["vout_min_v"], zout_step=ZOUT_STEP_V,
         vout_full=condition.avdd - numbers["full_scale_ma"] * 1e-3 * startpoint.LOAD_R,
@@ -181,8 +183,7 @@ def settle_job(kit, point, condition, direction, cancel, vbias, numbers):
     deck = ngspice.render(
         "cell_settle.sp.j2", TEMPLATES, title=f"{condition.name} {direction}{'' if cancel else ' without cancel'}",
         fmt=_fmt, libraries=_libraries(kit, condition), temp=condition.temp,
-        cells=netlist.environment().get_template("icell.spice.j2").render(
-            cell=point["icell"], models=design.ICELL_DEVICES, cancel=cancel),
+        cells=icell.render(point, cancel=cancel),
         cells_on=cells, dvdd=_fmt(condition.dvdd), avdd=_fmt(condition.avdd), row_initial=initial, row_final=final,
         t_edge=T_EDGE_S, edge=EDGE_S, r_load=startpoint.LOAD_R * cells, c_load=c_load, vbias=vbias,
         vcasc=vbias + point["bias"]["vcasc_offset_v"], r_drive=r_out * cells, c_line=VBIAS_WIRING_FF * 1e-15,
@@ -204,6 +205,7 @@ def settle_figures(path, figures, band, edge_level):
     try:
         tsettle = settling.last_exit(times, waves["iout"], figures["vout_dc"], band, start)
     except settling.NotSettled:
+        # still outside the band at the end of the window: the whole window is the figure, which fails the row
         tsettle = times[-1] - start
     after = times >= start
     kick = abs(waves["vbias"][after] - figures["vbias_dc"]).max()
@@ -213,8 +215,6 @@ def settle_figures(path, figures, band, edge_level):
 
 
 def _at(times, values, instant):
-    import numpy
-
     return float(numpy.interp(instant, times, values))
 
 
