@@ -63,3 +63,19 @@ Two runs of `bash .ci/run` on clean clones of commit 35f63a4, each with an empty
 | total | 156 s | 238 s |
 
 The tests now hold one evaluation of the start point with its re-simulation and a two-point run of `pacsink size` (about 20 s on 2 cores) and the 200-sample Monte Carlo of one cell (about 27 s). The search itself does not run in CI: `make size` took 757 s for 480 evaluations on 8 cores (the sizing run record).
+
+## After the redraw of the unit cell
+
+Two runs of `bash .ci/run` on clean clones of commit 1bfd1c6, each with an empty HOME and `CI=true`, at the same time on separate cores: one under `taskset -c 0-5` with `env -i PATH=/usr/local/bin:/usr/bin:/bin`, one under `taskset -c 6,7` with the ordinary PATH (a 40 s test run of the sizing tests shared cores 6 and 7 for part of it). Both ended with SIGNOFF OPEN and exit 0, and both HOME folders stayed empty.
+
+| stage | 6 cores | 2 cores |
+|---|---|---|
+| python packages (new venv) | 34 s | 50 s |
+| start point | 23 s | 49 s |
+| size record | 8 s | 12 s |
+| netlists, layouts, benches | 0 s | 1 s |
+| tests (453 passed, 4 listed misses) | 58 s | 62 s |
+| signoff (icell and icell_dummy, 25 spec items, the worst_swapped fault) | 10 s | 18 s |
+| total | 133 s | 192 s |
+
+The start point is faster than before because its first sink candidate now meets the cascode choice.
