@@ -20,6 +20,7 @@ UNIT_CURRENT_A = SPEC["unit_current_ua"] * 1e-6
 AVDD_MAX_V = SPEC["vout_max_v"]
 
 # vbias servo
+VCASC_SLOPE_MAX = 3.0
 SERVO_VOUT_V = 2.3
 SERVO_SPAN_V = 0.5  # either side of the design point's vbias
 SERVO_STEPS = 26
@@ -49,8 +50,9 @@ class BenchError(Exception):
 def bias_point(point, origin="design point"):
     """vbias_v and vcasc_v from [bias], or from [bench] while the design point has no [bias].
 
-    With vcasc_offset_v in [bias], vcasc follows the servoed vbias at that offset, as the
-    design's vcasc generator does; vcasc_v is then only its value at the design's own point.
+    With vcasc_offset_v in [bias], vcasc follows the servoed vbias as vcasc_slope vbias + vcasc_offset_v
+    (slope 1 when not given), as the design's vcasc generator does; vcasc_v is then only its value at the
+    design's own point.
     """
     if "bias" in point:
         table, name = point["bias"], "bias"
@@ -60,16 +62,25 @@ def bias_point(point, origin="design point"):
         raise BenchError(f"{origin}: no [bias] table (nor [bench]) with vbias_v and vcasc_v")
     if not isinstance(table, dict):
         raise BenchError(f"{origin}: [{name}] is not a table")
-    values = {"vcasc_offset_v": None}
-    for key in ("vbias_v", "vcasc_v", "vcasc_offset_v"):
-        if key == "vcasc_offset_v" and key not in table:
+    values = {"vcasc_offset_v": None, "vcasc_slope": 1.0}
+    for key in ("vbias_v", "vcasc_v", "vcasc_offset_v", "vcasc_slope"):
+        if key in ("vcasc_offset_v", "vcasc_slope") and key not in table:
             continue
         value = table.get(key)
         if not isinstance(value, (int, float)) or isinstance(value, bool):
             raise BenchError(f"{origin}: {name}.{key} is {value!r}, not a number")
-        if not (math.isfinite(value) and 0 < value < AVDD_MAX_V):
+        if key in ("vbias_v", "vcasc_v") and not 0 < value < AVDD_MAX_V:
             raise BenchError(f"{origin}: {name}.{key} = {value} V is outside 0 to {AVDD_MAX_V} V")
+        if key == "vcasc_slope" and not 0 < value <= VCASC_SLOPE_MAX:
+            raise BenchError(f"{origin}: {name}.vcasc_slope = {value} is outside 0 to {VCASC_SLOPE_MAX}")
+        if key == "vcasc_offset_v" and not -AVDD_MAX_V < value < AVDD_MAX_V:
+            raise BenchError(f"{origin}: {name}.vcasc_offset_v = {value} V is outside -{AVDD_MAX_V} to {AVDD_MAX_V} V")
         values[key] = float(value)
+    if values["vcasc_offset_v"] is not None:
+        law = values["vcasc_slope"] * values["vbias_v"] + values["vcasc_offset_v"]
+        if not values["vbias_v"] < law < AVDD_MAX_V:
+            raise BenchError(f"{origin}: the vcasc law gives {law:.4g} V at vbias {values['vbias_v']} V, "
+                             f"outside vbias to {AVDD_MAX_V} V")
     return values
 
 

@@ -27,7 +27,9 @@ VARIABLES = (
     search.Variable("cascode_l", startpoint.CASCODE_L_MIN_UM, 2.0, 0.05, "um",
                     "0.9 um or longer, so that the halved cascode of the cascode_half faults is a legal 0.45 um device"),
     search.Variable("cancel_ratio", 0.1, 0.5, 0.005, "", "cancelling width over sink width, at the sink's length"),
-    search.Variable("vcasc_offset", 0.55, 0.9, 0.01, "V", "vcasc above vbias, set by the vcasc generator"),
+    search.Variable("vcasc_slope", 1.0, 2.0, 0.05, "",
+                    "vcasc per volt of vbias, from one diode above vbias (1) to two stacked replica diodes (2)"),
+    search.Variable("vcasc_offset", -0.3, 0.9, 0.01, "V", "vcasc at vbias = 0, set by the vcasc generator"),
     search.Variable("r_out", 150.0, 1000.0, 10.0, "Ohm", "the vbias driver's output resistance, 1 kOhm at most"),
 )
 
@@ -60,7 +62,8 @@ def start_values(base):
         "sink_w": cell["sink"]["w_um"], "sink_l": cell["sink"]["l_um"], "switch_w": cell["switch"]["w_um"],
         "cascode_w": cell["cascode"]["w_um"], "cascode_l": cell["cascode"]["l_um"],
         "cancel_ratio": cell["cancel"]["w_um"] / cell["sink"]["w_um"],
-        "vcasc_offset": base["bias"]["vcasc_offset_v"], "r_out": 400.0,
+        "vcasc_slope": base["bias"].get("vcasc_slope", 1.0), "vcasc_offset": base["bias"]["vcasc_offset_v"],
+        "r_out": 400.0,
     }
     return {variable.name: search.snap(variable, min(max(values[variable.name], variable.low), variable.high))
             for variable in VARIABLES}
@@ -174,8 +177,9 @@ def design_point(evaluated, values, worsts, resimulated, evaluator, base):
         "bias": {
             "unit_current_ua": round(evaluator.numbers["unit_current_ua"], 5),
             "vbias_v": round(vbias, 5),
-            "vcasc_v": round(vbias + offset, 5),
+            "vcasc_v": round(sizing.vcasc(point, vbias), 5),
             "vcasc_offset_v": offset,
+            "vcasc_slope": sizing.vcasc_slope(point),
             "at": "tt, 27 C, DVDD 1.2 V, servoed at 2.3 V output",
         },
         "vbias_line": {"r_out_ohm": point["vbias_line"]["r_out_ohm"], "line_pf": round(line, 4)},

@@ -94,9 +94,18 @@ def make_point(values, base):
         cell[name] = dict(base["icell"][name])
     return {
         "icell": cell,
-        "bias": {"vcasc_offset_v": values["vcasc_offset"]},
+        "bias": {"vcasc_offset_v": values["vcasc_offset"], "vcasc_slope": values["vcasc_slope"]},
         "vbias_line": {"r_out_ohm": values["r_out"]},
     }
+
+
+def vcasc_slope(point):
+    return point["bias"].get("vcasc_slope", 1.0)
+
+
+def vcasc(point, vbias):
+    """The vcasc generator's law: slope 1 is one diode above vbias, slope 2 two stacked replica diodes."""
+    return vcasc_slope(point) * vbias + point["bias"]["vcasc_offset_v"]
 
 
 def point_key(point):
@@ -156,11 +165,12 @@ REPORTED = {
 def dc_job(kit, point, condition, numbers, models=True):
     """models=False renders the sign-off form, without model libraries, temperature or cells."""
     offset = point["bias"]["vcasc_offset_v"]
+    slope = vcasc_slope(point)
     deck = ngspice.render(
         "cell_dc.sp.j2", TEMPLATES, title=condition.name, fmt=_fmt,
         libraries=_libraries(kit, condition) if models else [], temp=condition.temp,
         cells=icell.render(point) if models else None, dvdd=_fmt(condition.dvdd), avdd=_fmt(condition.avdd),
-        servo_vout=SERVO_VOUT_V, current=f"{numbers['unit_current_ua'] * 1e-6:.10g}", vcasc_offset=offset,
+        servo_vout=SERVO_VOUT_V, current=f"{numbers['unit_current_ua'] * 1e-6:.10g}", vcasc_offset=offset, vcasc_slope=slope,
         vbias_guess=0.8, vout_min=numbers["vout_min_v"], zout_step=ZOUT_STEP_V,
         vout_full=condition.avdd - numbers["full_scale_ma"] * 1e-3 * startpoint.LOAD_R,
         cells_on=startpoint.CELLS, full_scale=f"{numbers['full_scale_ma'] * 1e-3:.10g}",
@@ -186,7 +196,7 @@ def settle_job(kit, point, condition, direction, cancel, vbias, numbers):
         cells=icell.render(point, cancel=cancel),
         cells_on=cells, dvdd=_fmt(condition.dvdd), avdd=_fmt(condition.avdd), row_initial=initial, row_final=final,
         t_edge=T_EDGE_S, edge=EDGE_S, r_load=startpoint.LOAD_R * cells, c_load=c_load, vbias=vbias,
-        vcasc=vbias + point["bias"]["vcasc_offset_v"], r_drive=r_out * cells, c_line=VBIAS_WIRING_FF * 1e-15,
+        vcasc=vcasc(point, vbias), r_drive=r_out * cells, c_line=VBIAS_WIRING_FF * 1e-15,
         t_step=T_STEP_S, t_stop=T_EDGE_S + WINDOW_S,
     )
     band = 0.5 * numbers["lsb_mv"] * 1e-3

@@ -70,9 +70,9 @@ def test_decks_take_the_design_point(tmp_path):
 def test_bias_table_wins_over_bench_table():
     values = point()
     values["bench"] = {"vbias_v": 0.9, "vcasc_v": 1.35}
-    assert benches.bias_point(values) == {"vbias_v": 0.82, "vcasc_v": 1.4, "vcasc_offset_v": None}
+    assert benches.bias_point(values) == {"vbias_v": 0.82, "vcasc_v": 1.4, "vcasc_offset_v": None, "vcasc_slope": 1.0}
     del values["bias"]
-    assert benches.bias_point(values) == {"vbias_v": 0.9, "vcasc_v": 1.35, "vcasc_offset_v": None}
+    assert benches.bias_point(values) == {"vbias_v": 0.9, "vcasc_v": 1.35, "vcasc_offset_v": None, "vcasc_slope": 1.0}
 
 
 def test_vcasc_follows_vbias_with_an_offset():
@@ -82,6 +82,14 @@ def test_vcasc_follows_vbias_with_an_offset():
     deck = benches.render(values)["icell_unit"]
     assert "alter vc dc = vmid + 0.7" in deck
     assert "alter vc dc = vbias_v + 0.7" in deck
+
+
+def test_vcasc_follows_twice_vbias_with_a_negative_offset():
+    values = point()
+    values["bias"].update(vcasc_offset_v=-0.2, vcasc_slope=2.0)
+    deck = benches.render(values)["icell_unit"]
+    assert "alter vc dc = 2 * vmid - 0.2" in deck
+    assert "alter vc dc = 2 * vbias_v - 0.2" in deck
 
 
 # MISSING OR GARBLED BIAS
@@ -109,6 +117,11 @@ def test_point_without_bias_fails(tmp_path):
         ({"vbias_v": float("nan"), "vcasc_v": 1.4}, "outside"),
         ({"vbias_v": 0.82, "vcasc_v": 1.4, "vcasc_offset_v": "0.7"}, "not a number"),
         ({"vbias_v": 0.82, "vcasc_v": 1.4, "vcasc_offset_v": -0.1}, "outside"),
+        ({"vbias_v": 0.82, "vcasc_v": 1.4, "vcasc_offset_v": -0.2, "vcasc_slope": 0.0}, "outside"),
+        ({"vbias_v": 0.82, "vcasc_v": 1.4, "vcasc_offset_v": -0.2, "vcasc_slope": 3.0001}, "outside"),
+        ({"vbias_v": 0.82, "vcasc_v": 1.4, "vcasc_offset_v": -0.2, "vcasc_slope": "2"}, "not a number"),
+        ({"vbias_v": 0.82, "vcasc_v": 1.4, "vcasc_offset_v": -0.83, "vcasc_slope": 2.0}, "outside"),
+        ({"vbias_v": 0.82, "vcasc_v": 1.4, "vcasc_offset_v": 2.0, "vcasc_slope": 2.0}, "outside"),
     ],
 )
 def test_garbled_bias_fails(bias, message):
@@ -141,6 +154,16 @@ def test_servo_moves_vcasc_with_vbias(tmp_path):
     assert "error" not in log.lower()
     found = figures(log)
     assert found["vcasc_v"] == pytest.approx(found["vbias_v"] + 0.7, abs=1e-6)
+    assert found["iout_2v3_ua"] == pytest.approx(2.0e3 / 255, rel=1e-4)
+
+
+def test_servo_moves_vcasc_at_twice_vbias(tmp_path):
+    values = point()
+    values["bias"].update(vcasc_offset_v=-0.1, vcasc_slope=2.0)
+    log = run_tt(benches.render(values)["icell_unit"], tmp_path, values)
+    assert "error" not in log.lower()
+    found = figures(log)
+    assert found["vcasc_v"] == pytest.approx(2 * found["vbias_v"] - 0.1, abs=1e-6)
     assert found["iout_2v3_ua"] == pytest.approx(2.0e3 / 255, rel=1e-4)
 
 

@@ -1,3 +1,8 @@
+{#- vcasc from the generator's law: slope times vbias plus the offset #}
+{% macro law(vector) -%}
+{%- if bias.vcasc_slope != 1 %}{{ fmt(bias.vcasc_slope) }} * {% endif %}{{ vector }} {{ "+" if bias.vcasc_offset_v >= 0 else "-" }} {{ fmt(bias.vcasc_offset_v | abs) }}
+{%- endmacro %}
+
 {% macro dut() -%}
 xdut iout vbias vcasc row_n prev_n col_n dvdd 0 icell
 {%- endmacro %}
@@ -36,7 +41,7 @@ repeat {{ servo.steps }}
 let vmid = (vlow + vhigh) / 2
 alter vb dc = vmid
 {%- if bias.vcasc_offset_v is not none %}
-alter vc dc = vmid + {{ fmt(bias.vcasc_offset_v) }}
+alter vc dc = {{ law("vmid") }}
 {%- endif %}
 op
 let isink = -i(vout)
@@ -50,7 +55,7 @@ end
 let vbias_v = (vlow + vhigh) / 2
 alter vb dc = vbias_v
 {%- if bias.vcasc_offset_v is not none %}
-alter vc dc = vbias_v + {{ fmt(bias.vcasc_offset_v) }}
+alter vc dc = {{ law("vbias_v") }}
 {%- endif %}
 let vcasc_v = @vc[dc]
 op

@@ -19,7 +19,8 @@ Fsense x 0 Vsense 1
 Rx x 0 1e12
 Bbias vbias hold V = min(max(v(x), 0), 3.3)
 Vhold hold 0 0
-Ecasc vcasc vbias offset 0 1
+* vcasc = slope vbias + offset
+Ecasc vcasc offset vbias 0 {{ fmt(vcasc_slope) }}
 Voffset offset 0 {{ fmt(vcasc_offset) }}
 .nodeset v(x)={{ fmt(vbias_guess) }}
 
