@@ -34,7 +34,7 @@ VARIABLES = (
 )
 
 # scale of each row's margin, in its own unit, so that shortfalls of different rows add up
-SCALES = {"headroom": 50.0, "zout_0v77": 108.0, "load_bow": 0.15, "compliance": 1.0, "unit_1v3": 0.0157,
+SCALES = {"headroom": 50.0, "load_bow": 0.15, "compliance": 1.0, "unit_1v3": 0.0157,
           "sigma": 2.3, "c_dac": 1.0, "settling": 38.0, "vbias_residual": 0.1, "quiescent": 200.0,
           "row_fit": 1.0, "finger_fit": 1.0}
 
@@ -140,27 +140,21 @@ def worst_table(worsts, evaluator):
     return table
 
 
-def reported(evaluated):
+def reported(evaluated, evaluator):
     """Figures that are reported and not searched on, each at its worst."""
     figures = {}
-    for name, (bench, unit, about) in sizing.REPORTED.items():
-        samples = evaluated.samples.get(name, [])
+    for row in sizing.reported(evaluator.numbers):
+        item = worst.reduce(row.bound, evaluated.samples.get(row.bound.row, []))
+        figures[row.bound.row] = {"value": item.value, "unit": row.bound.unit, "limit": item.limit, "met": item.met,
+                                  "about": row.about, **{k: v for k, v in item.where.items() if k != "bench"}}
+    slowest = [(f"settling_{direction}", [s for s in evaluated.samples["settling"] if s.where["direction"] == direction])
+               for direction in ("up", "down")]
+    slowest += [(name, evaluated.samples.get(name, [])) for name in ("settling_without_cancel", "kick_peak_without_cancel")]
+    for name, samples in slowest:
         if not samples:
-            continue
-        item = max(samples, key=lambda sample: abs(sample.value))
-        figures[name] = {"value": item.value, "unit": unit, "about": about,
-                         **{k: v for k, v in item.where.items() if k != "bench"}}
-    for direction in ("up", "down"):
-        samples = [sample for sample in evaluated.samples["settling"] if sample.where.get("direction") == direction]
-        if samples:
-            item = max(samples, key=lambda sample: sample.value)
-            figures[f"settling_{direction}"] = {"value": item.value, "unit": "ns",
-                                                **{k: v for k, v in item.where.items() if k != "bench"}}
-    for name in ("settling_without_cancel", "kick_peak_without_cancel"):
-        samples = evaluated.samples.get(name, [])
-        if samples:
-            item = max(samples, key=lambda sample: sample.value)
-            figures[name] = {"value": item.value, **{k: v for k, v in item.where.items() if k != "bench"}}
+            raise SizeError(f"no samples of {name} to report")
+        item = max(samples, key=lambda sample: sample.value)
+        figures[name] = {"value": item.value, **{k: v for k, v in item.where.items() if k != "bench"}}
     return figures
 
 
@@ -186,7 +180,7 @@ def design_point(evaluated, values, worsts, resimulated, evaluator, base):
         "search": {"variables": values},
         "worst": _rounded(worst_table(worsts, evaluator)),
         "resimulated": _rounded(resimulated),
-        "reported": _rounded(reported(evaluated)),
+        "reported": _rounded(reported(evaluated, evaluator)),
     }
 
 

@@ -30,6 +30,8 @@ RESIDUAL_MAX_LSB = 0.1  # the vbias driver's share of the settling band at 35 ns
 QUIESCENT_MAX_UA = 200.0
 COMPLIANCE_MAX_PCT = 1.0
 UNIT_TOLERANCE = 0.002  # 0.5 LSB at full scale
+FULL_SCALE_PCT = 10.0  # the full_scale row's 1.8 to 2.2 mA
+LINE_REFERENCE_PF = 15.1  # 256 sinks and cancelling devices of the plan, for which the driver was set
 
 # QUIESCENT ESTIMATE
 # An npn13G2 follower draws about 130 uA for 294 Ohm at hbt_wcs and 125 C, so current times output
@@ -127,8 +129,6 @@ def rows(numbers):
     return [
         Row(worst.Bound("headroom", min=numbers["headroom_min_mv"], unit="mV"), "dc",
             "sink drain above its knee at the lowest output"),
-        Row(worst.Bound("zout_0v77", min=numbers["rcell_min_mohm"], unit="MOhm"), "dc",
-            "cell output resistance at the lowest output"),
         Row(worst.Bound("load_bow", max=numbers["load_bow_lsb"], unit="LSB"), "dc",
             "endpoint INL of 255 such cells from AVDD down by 2.0 mA x 1 kOhm"),
         Row(worst.Bound("compliance", max=COMPLIANCE_MAX_PCT, unit="%"), "dc",
@@ -152,13 +152,25 @@ def rows(numbers):
     ]
 
 
-REPORTED = {
-    "unit_avdd": ("dc", "uA", "cell current at AVDD, not a constraint, since cascode avalanche puts it out of reach"),
-    "full_scale_err": ("dc", "%", "code 255 current of 255 cells against 2.0 mA with vbias servoed at 2.3 V"),
-    "kick_peak": ("settle", "mV", "vbias kick peak in the one-cell model"),
-    "line_c": ("dc", "pF", "vbias line of 256 active cells with the wiring estimate"),
-    "area": ("point", "um2", "site area estimate"),
-}
+def reported(numbers):
+    """Figures reported with their worst and not searched on. Rows that three recorded attempts show out of
+    reach are among them, like full_scale (the attempt records of icell_unit_avdd and icell_zout_0v77). A row
+    without a bound is reported at its greatest."""
+    unit = numbers["unit_current_ua"]
+    return [
+        Row(worst.Bound("unit_avdd", min=unit * (1 - UNIT_TOLERANCE), max=unit * (1 + UNIT_TOLERANCE), unit="uA"),
+            "dc", "cell current at AVDD, out of reach through the cascode's avalanche"),
+        Row(worst.Bound("zout_0v77", min=numbers["rcell_min_mohm"], unit="MOhm"), "dc",
+            "cell output resistance at 0.77 V, out of reach at ff and 125 C; the load bow it stands for is a row"),
+        Row(worst.Bound("full_scale_err", min=-FULL_SCALE_PCT, max=FULL_SCALE_PCT, unit="%"), "dc",
+            "code 255 current of 255 cells against 2.0 mA with vbias servoed at 2.3 V"),
+        Row(worst.Bound("kick_peak", max=numbers["kick_max_mv"], unit="mV"), "settle",
+            "vbias kick peak in the one-cell model"),
+        Row(worst.Bound("line_c", max=LINE_REFERENCE_PF, unit="pF"), "dc",
+            "vbias line of 256 active cells with the wiring estimate, against the line the plan's driver was set for"),
+        Row(worst.Bound("area", max=numbers["sink_area_max_um2"] * 2, unit="um2"), "point",
+            "site area estimate, against the matrix's stretch area over 288 sites"),
+    ]
 
 
 # DECKS

@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from pacsink import design, ngspice, size, sizing, startpoint
+from pacsink import design, ngspice, size, sizing, startpoint, worst
 
 WORKERS = min(8, len(os.sched_getaffinity(0)))
 
@@ -94,7 +94,8 @@ def test_residual_is_referred_to_the_output(evaluated):
 def test_worst_cases_name_their_condition(evaluator, evaluated):
     worsts = evaluator.worst_cases(evaluated)
     assert worsts["headroom"].where["process"] == "ss"
-    assert worsts["zout_0v77"].where["condition"] == "ff_cold_125c"
+    assert "zout_0v77" not in worsts
+    assert min(evaluated.samples["zout_0v77"], key=lambda sample: sample.value).where["condition"] == "ff_cold_125c"
     assert worsts["settling"].where["bench"] == "settle"
 
 
@@ -203,3 +204,35 @@ def test_size_refuses_a_garbled_values_file(tmp_path, capsys):
 def test_one_design_point_twice_in_a_batch_runs_once(evaluator, start, evaluated):
     again = evaluator.evaluate([start, dict(start)])
     assert [item.figures for item in again] == [evaluated.figures, evaluated.figures]
+
+
+# REPORTED FIGURES
+def fake_evaluated(order, numbers):
+    def samples(values):
+        return [worst.Sample(value, {"bench": "dc", "condition": f"c{index}", "direction": "up"})
+                for index, value in enumerate(values[::order])]
+
+    table = {row.bound.row: samples([1.0, 2.0]) for row in sizing.reported(numbers)}
+    table["zout_0v77"] = samples([20.0, 300.0])
+    table["kick_peak"] = samples([5.0, 45.0])
+    table["unit_avdd"] = samples([7.84, 7.91])
+    for name in ("settling", "settling_without_cancel", "kick_peak_without_cancel"):
+        table[name] = samples([30.0, 39.0])
+    table["settling"] += [worst.Sample(37.0, {"bench": "settle", "condition": "x", "direction": "down"})]
+    return sizing.Evaluated({}, table, {}, {})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reported_figures_take_their_own_worst(evaluator, order):
+    figures = size.reported(fake_evaluated(order, evaluator.numbers), evaluator)
+    assert figures["zout_0v77"]["value"] == 20.0 and not figures["zout_0v77"]["met"]
+    assert figures["kick_peak"]["value"] == 45.0
+    assert figures["unit_avdd"]["value"] == 7.91
+    assert figures["settling_up"]["value"] == 39.0 and figures["settling_down"]["value"] == 37.0
+
+
+def test_reported_figure_without_samples_fails(evaluator):
+    evaluated = fake_evaluated(1, evaluator.numbers)
+    del evaluated.samples["kick_peak_without_cancel"]
+    with pytest.raises(size.SizeError, match="no samples of kick_peak_without_cancel"):
+        size.reported(evaluated, evaluator)
