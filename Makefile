@@ -43,11 +43,10 @@ startpoint: $(STAMP)
 size: $(STAMP)
 	$(PY) -m pacsink.size --report runs/size.md --infeasible-out runs/size/least_infeasible.toml
 
-# the committed least infeasible point evaluated again from its variables, for signoff's rebuilt check;
-# status 1 is expected, since that point meets not every row
+# the committed design point evaluated again from its search variables, for signoff's rebuilt check
 size-record: $(STAMP)
-	$(PY) -m pacsink.size --values runs/size/least_infeasible.toml --infeasible-out build/size/least_infeasible.toml \
-		--out build/size/csdac8.toml --build build/size/record; test $$? -eq 1
+	$(PY) -m pacsink.size --values design/csdac8.toml --out build/design/csdac8.toml \
+		--infeasible-out build/size/record_infeasible.toml --build build/size/record
 
 netlists: $(STAMP)
 	$(PY) -m pacsink.netlist

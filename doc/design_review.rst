@@ -19,12 +19,12 @@ Findings of the first review
      - Code 0 to 255 at tt. Each sink returns its channel charge to vbias when its drain rises from 0 V, far more than its overlap charge, and the whole matrix kicks vbias by over 100 mV.
      - high
      - A cancelling hv NMOS in every cell (gate on vbias, source and drain on the inverted enable), a vbias driver of 1 kOhm or less, vcasc decoupled and driven.
-     - The start point's one-cell kick transient, with its figures in ``checks.r1_*`` of the start point: 3.044 fC per 6.8/1.5 um sink at tt without cancellation, and within 0.13 fC of zero with it at all three corners. ``test_kick_charge.py`` compares the 3.044 fC with a DC integration of the sink's gate capacitance (3.044 fC). The kick 2 ns after the edge is at most 2.5 mV, but the peak within the first 0.3 ns (up to 42 mV at turn-off) exceeds the 10 mV budget and stands as ``pacsink:budget:kick_peak``. The sizing search's one-cell transient (``pacsink size``) runs 0 to 255 and 255 to 0 at every locked corner with each cell's share of a driver of output resistance r_out, and holds the vbias error 35 ns after the edge, referred to the output, at 0.1 LSB. At the least infeasible point of the sizing run record (r_out 290 Ohm) that error is 0.079 LSB, and the kick peaks at 45.9 mV with the cancelling device and at 79.0 mV without it (both ff_cold, 0 to 255). Without the cancelling device the slowest 0 to 255 step takes 39.5 ns (ff_cold), against 36.7 ns (ss_hot) with it. ``test_sizing.py`` compares the raw kick of this deck at tt with the start point's kick bench (71.0 against 72.3 mV on, 59.0 against 58.9 mV off). The settling row on 0 to 255 is ``csdac8:spec:settling``.
+     - The start point's one-cell kick transient, with its figures in ``checks.r1_*`` of the start point: 3.044 fC per 6.8/1.5 um sink at tt without cancellation, and within 0.13 fC of zero with it at all three corners. ``test_kick_charge.py`` compares the 3.044 fC with a DC integration of the sink's gate capacitance (3.044 fC). The kick 2 ns after the edge is at most 2.5 mV, but the peak within the first 0.3 ns (up to 42 mV at turn-off) exceeds the 10 mV budget and stands as ``pacsink:budget:kick_peak``. The sizing search's one-cell transient (``pacsink size``) runs 0 to 255 and 255 to 0 at every locked corner with each cell's share of a driver of output resistance r_out, and holds the vbias error 35 ns after the edge, referred to the output, at 0.1 LSB. At the design point of the sizing search (r_out 440 Ohm) that error is 0.096 LSB, and the kick peaks at 46.7 mV with the cancelling device and at 82.4 mV without it (both ff_cold, 0 to 255). Without the cancelling device the slowest 0 to 255 step takes 42.6 ns (ff_cold), against 37.7 ns (ss_hot) with it. ``test_sizing.py`` compares the raw kick of this deck at tt with the start point's kick bench (71.0 against 72.3 mV on, 59.0 against 58.9 mV off). The settling row on 0 to 255 is ``csdac8:spec:settling``.
    * - R2
      - Code 255 to 0 at tt. The cascode conducts below threshold while it charges its own source, so the output tail falls as 1/t and misses 0.5 LSB at 40 ns.
      - high
      - An lv PMOS in every cell pulls the cascode's source to DVDD while the cell is off.
-     - The pull-up is in the icell schematic and layout. The sizing search's one-cell transient runs 255 to 0 at every locked corner with the pull-up in place, and the least infeasible point of the sizing run record settles from it in 37.7 ns at ss_hot, against 36.7 ns for 0 to 255. The settling row on 255 to 0 waits for the channel (``csdac8:spec:settling``).
+     - The pull-up is in the icell schematic and layout. The sizing search's one-cell transient runs 255 to 0 at every locked corner with the pull-up in place, and the design point of the sizing search settles from it in 37.5 ns at ss_hot, against 37.7 ns for 0 to 255. The settling row on 255 to 0 waits for the channel (``csdac8:spec:settling``).
    * - R3
      - ss, DVDD 1.08 V. The DVDD-gated switch holds the sink's drain near 0.2 to 0.4 V, so a sink of the first size runs in triode and follows DVDD.
      - high
@@ -34,12 +34,12 @@ Findings of the first review
      - Static code sweep into 1 kOhm. Each on cell loses current as the output falls, which bows the endpoint INL by R_L N^2 / (4 R_cell).
      - high
      - R_cell of at least 108 MOhm from 0.77 V to 3.63 V at 125 C. Systematic INL split into load bow, ground bow and gradients, 0.4 LSB in all.
-     - The start point's output-impedance checks at tt, ss and ff and 125 C, and the icell rows ``icell_zout_0v77``, ``icell_zout_3v3``, ``icell_zout_3v63`` and ``icell_load_bow``. All but the first miss at some corner and stand on the pending list. See the note on R4 below. The sizing search holds ``zout_0v77`` (108 MOhm) and ``load_bow`` (0.15 LSB) as constraints over nine DC runs, the three locked corners at -40, 27 and 125 C. No point of the sizing run met ``zout_0v77`` at ff and 125 C, and its least infeasible point has 29.6 MOhm there with a load bow of 0.148 LSB at worst (ff_cold, -40 C) (``pacsink:sizing:feasible``). inl and linearity_yield wait for the channel.
+     - The start point's output-impedance checks at tt, ss and ff and 125 C, and the icell rows ``icell_zout_0v77``, ``icell_zout_3v3``, ``icell_zout_3v63`` and ``icell_load_bow``. All but the first miss at some corner and stand on the pending list. See the note on R4 below. Three recorded attempts put ``icell_zout_0v77`` out of reach at ff and 125 C (best 32.8 MOhm without a second cascode). The sizing search holds ``load_bow`` (0.15 LSB) and 108 MOhm at each corner's own lowest output over nine DC runs, and its design point gives 0.128 LSB and 112.6 MOhm at worst. inl and linearity_yield wait for the channel.
    * - R5
      - ``pacsink size`` with every row a 10% constraint finds no feasible point and writes nothing.
      - high
      - Margins in each row's own unit, full_scale an objective, the least infeasible point reported with its violated rows and a non-zero exit.
-     - ``pacsink size`` keeps each margin in its row's own unit, records full_scale as an objective, and when no point is feasible writes the least infeasible one with its violated rows and exits with status 1. ``test_search.py`` runs a feasible and an infeasible analytic problem through NSGA-II and TPE, and ``test_sizing.py`` runs the command on the real problem and checks the exit and the rows it names. The sizing run record (480 evaluations, seed 1) found no feasible point. Its least infeasible point meets every row but zout_0v77, which stands as ``pacsink:sizing:feasible``.
+     - ``pacsink size`` keeps each margin in its row's own unit, records full_scale as an objective, and when no point is feasible writes the least infeasible one with its violated rows and exits with status 1. ``test_search.py`` runs a feasible and an infeasible analytic problem through NSGA-II and TPE, and ``test_sizing.py`` runs the command on the real problem and checks the exit and the rows it names. Three runs found no feasible point and named their violated rows. The fourth (the sizing run record, 480 evaluations, seed 1) found its first feasible point at evaluation 209 and wrote the design point.
    * - R6
      - CI on 2 cores. The planned transients and sweeps take 100 to 110 CPU minutes before DRC, LVS and extraction.
      - high
@@ -54,7 +54,7 @@ Findings of the first review
      - Sizing for 95% yield gives a 45% chance that the 30-sample row fails.
      - medium
      - Size for 1% failure per sample and hold the behavioural loop to 99%.
-     - The start point's sigma target, tested against a hand calculation (``test_sigma_target_by_hand``: 2.308%). The sizing search holds sigma at that target at every DC run, and the least infeasible point has 1.93%. A Monte Carlo of one cell with the kit's mismatch sections gives 1.867% over 200 seeds against the start point's 1.945% (the note on the Monte Carlo of the unit cell's mismatch, ``test_montecarlo.py``). The linearity_yield row and the behavioural loop wait for the channel.
+     - The start point's sigma target, tested against a hand calculation (``test_sigma_target_by_hand``: 2.308%). The sizing search holds sigma at that target at every DC run, and the design point of the search has 2.18%. A Monte Carlo of one cell with the kit's mismatch sections gives 1.867% over 200 seeds against the start point's 1.945% (the note on the Monte Carlo of the unit cell's mismatch, ``test_montecarlo.py``). The linearity_yield row and the behavioural loop wait for the channel.
    * - R9
      - A slow tail moves a settling reference taken from the end of the window.
      - medium
@@ -94,7 +94,7 @@ The second review of the plan came after the first drawn cell and worked with it
      - Quiescent at ff_cold, setting 7, 3.63 V. A follower sized for the hot corner and three replica instances already spend 193 uA of the 200 uA before the rest of the generator.
      - high
      - A quiescent table of every AVDD branch before sizing, and an output stage with a small standing current or a bias that does not follow rppd.
-     - The sizing search holds an estimate of the replicas and a follower, scaled by 1.25 for an rppd bias at res_bcs and -40 C, at 200 uA, and its least infeasible point spends 194 uA on them with a driver of 290 Ohm. The table itself comes with the Vbias generator (``pacsink:cell:vbias``).
+     - The sizing search holds an estimate of the replicas and a follower, scaled by 1.25 for an rppd bias at res_bcs and -40 C, at 200 uA, and its design point spends 138 uA on them with a driver of 440 Ohm. The table itself comes with the Vbias generator (``pacsink:cell:vbias``).
    * - R14
      - vbias_out_quarter with an npn13G2 output device moves settling by about 0.2 ns, so the fault cannot fail the settling row.
      - medium

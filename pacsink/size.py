@@ -34,7 +34,7 @@ VARIABLES = (
 )
 
 # scale of each row's margin, in its own unit, so that shortfalls of different rows add up
-SCALES = {"headroom": 50.0, "load_bow": 0.15, "compliance": 1.0, "unit_1v3": 0.0157,
+SCALES = {"headroom": 50.0, "zout_corner": 108.0, "load_bow": 0.15, "compliance": 1.0, "unit_1v3": 0.0157,
           "sigma": 2.3, "c_dac": 1.0, "settling": 38.0, "vbias_residual": 0.1, "quiescent": 200.0,
           "row_fit": 1.0, "finger_fit": 1.0}
 
@@ -290,6 +290,8 @@ def main(argv=None):
 
 def record(command, args, result, point, worsts, evaluator, elapsed, path):
     """A short markdown record of one run of the command."""
+    path = Path(path).resolve()
+    path = path.relative_to(design.ROOT) if path.is_relative_to(design.ROOT) else path
     lines = ["# Sizing run", "", f"Made by `{command}` in {elapsed:.0f} s with {evaluator.workers} ngspice runs at a time "
              f"({evaluator.count} runs, the rest from the cache). The point was written to `{path}`.", ""]
     if result is not None:

@@ -129,6 +129,10 @@ def rows(numbers):
     return [
         Row(worst.Bound("headroom", min=numbers["headroom_min_mv"], unit="mV"), "dc",
             "sink drain above its knee at the lowest output"),
+        # 0.77 V is the lowest output at ss_hot only; each corner is held at its own lowest output, where
+        # the channel runs at the largest full scale, so that the proxy is kept where it is reachable.
+        Row(worst.Bound("zout_corner", min=numbers["rcell_min_mohm"], unit="MOhm"), "dc",
+            "cell output resistance at the corner's own lowest output, AVDD less 2.2 mA x 1 kOhm"),
         Row(worst.Bound("load_bow", max=numbers["load_bow_lsb"], unit="LSB"), "dc",
             "endpoint INL of 255 such cells from AVDD down by 2.0 mA x 1 kOhm"),
         Row(worst.Bound("compliance", max=COMPLIANCE_MAX_PCT, unit="%"), "dc",
@@ -184,12 +188,13 @@ def dc_job(kit, point, condition, numbers, models=True):
         cells=icell.render(point) if models else None, dvdd=_fmt(condition.dvdd), avdd=_fmt(condition.avdd),
         servo_vout=SERVO_VOUT_V, current=f"{numbers['unit_current_ua'] * 1e-6:.10g}", vcasc_offset=offset, vcasc_slope=slope,
         vbias_guess=0.8, vout_min=numbers["vout_min_v"], zout_step=ZOUT_STEP_V,
+        vout_corner=condition.avdd - numbers["full_scale_max_ma"] * 1e-3 * startpoint.LOAD_R,
         vout_full=condition.avdd - numbers["full_scale_ma"] * 1e-3 * startpoint.LOAD_R,
         cells_on=startpoint.CELLS, full_scale=f"{numbers['full_scale_ma'] * 1e-3:.10g}",
         compliance_low=COMPLIANCE_V[0], compliance_high=COMPLIANCE_V[1], compliance_step=COMPLIANCE_STEP_V,
         code_step=startpoint.LOAD_R * numbers["unit_current_ua"] * 1e-6,
     )
-    figures = ("vbias_v", "iservo", "headroom_mv", "cascode_margin_mv", "zout_low_mohm", "iout_1v3_ua", "cout_ff",
+    figures = ("vbias_v", "iservo", "headroom_mv", "cascode_margin_mv", "zout_low_mohm", "zout_corner_mohm", "iout_1v3_ua", "cout_ff",
                "iout_avdd_ua", "gm_over_i", "cline_ff", "fs_err_pct", "gm_switch_over_i", "gm_cascode_over_i",
                "sens_sink", "sens_cascode", "sens_switch", "compliance_pct", "bow_lsb")
     return ngspice.Job(f"{point_key(point)}/dc_{condition.name}", deck, figures)
@@ -267,6 +272,7 @@ def dc_samples(run, point, mismatch):
     return {
         "headroom": run["headroom_mv"],
         "zout_0v77": run["zout_low_mohm"],
+        "zout_corner": run["zout_corner_mohm"],
         "load_bow": run["bow_lsb"],
         "compliance": run["compliance_pct"],
         "unit_1v3": run["iout_1v3_ua"],

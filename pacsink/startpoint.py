@@ -193,6 +193,7 @@ def budget(spec):
     avdd = [condition.avdd for condition in spec.corners]
     return {
         "full_scale_ma": full_scale * 1e3,
+        "full_scale_max_ma": high,
         "unit_current_ua": unit * 1e6,
         "lsb_mv": unit * LOAD_R * 1e3,
         "inl_max_lsb": spec.inl_max_lsb,

@@ -54,6 +54,16 @@ let ihigh = i(vsense)
 let zout_low_mohm = {{ fmt(2 * zout_step) }} / (ihigh - ilow) / 1e6
 print zout_low_mohm
 
+* IMPEDANCE AT THIS CORNER'S OWN LOWEST OUTPUT, AVDD LESS THE LARGEST FULL SCALE
+alter vout dc = {{ fmt(vout_corner - zout_step) }}
+op
+let ilow = i(vsense)
+alter vout dc = {{ fmt(vout_corner + zout_step) }}
+op
+let ihigh = i(vsense)
+let zout_corner_mohm = {{ fmt(2 * zout_step) }} / (ihigh - ilow) / 1e6
+print zout_corner_mohm
+
 * UNIT CURRENT AT 1.3 V AND AT AVDD
 alter vout dc = 1.3
 op

@@ -20,7 +20,7 @@ Both rows come from the sizing benches (`pacsink.sizing`, nine DC runs over the 
 | C_dac with 2.56 fF of wiring a cell | 1.136 pF | 1.076 pF | 1.0 pF or less |
 | one-cell settling, 0 to 255 | 39.91 ns (ss_hot) | 39.50 ns (ss_hot) | 38 ns in the search |
 
-The headroom, the compliance and the load bow all improve. The smaller sink leaves more room under the switch, and the load bow, now met at every condition on the schematic, is also met by the extracted cell (icell_load_bow, 0.139 LSB at ff_cold and 125 C). The resistance at 0.77 V falls further below the proxy's 108 MOhm, because the longer cascode sits nearer its knee there. sigma misses its target by 0.5%, since the start point sizes the sink with a provisional cascode and vcasc offset and then changes both. The sizing search meets sigma with room (1.93% at its least infeasible point).
+The headroom, the compliance and the load bow all improve. The smaller sink leaves more room under the switch, and the load bow, now met at every condition on the schematic, is also met by the extracted cell (icell_load_bow, 0.139 LSB at ff_cold and 125 C). The resistance at 0.77 V falls further below the proxy's 108 MOhm, because the longer cascode sits nearer its knee there. sigma misses its target by 0.5%, since the start point sizes the sink with a provisional cascode and vcasc offset and then changes both. The sizing search meets sigma with room (2.18% at its design point).
 
 ## Settling estimate
 
