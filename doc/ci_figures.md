@@ -79,3 +79,17 @@ Two runs of `bash .ci/run` on clean clones of commit 1bfd1c6, each with an empty
 | total | 133 s | 192 s |
 
 The start point is faster than before because its first sink candidate now meets the cascode choice.
+
+## With the sized design point
+
+Two runs of `bash .ci/run` on clean clones of commit 01f9ab8, each with an empty HOME and `CI=true`, at the same time: one under `taskset -c 0-5` with `env -i PATH=/usr/local/bin:/usr/bin:/bin`, one under `taskset -c 6,7` with the ordinary PATH. Both ended with SIGNOFF OPEN and exit 0, and both HOME folders stayed empty.
+
+| stage | 6 cores | 2 cores |
+|---|---|---|
+| python packages (new venv) | 25 s | 31 s |
+| start point | 21 s | 46 s |
+| size record (the design point evaluated again and re-simulated) | 7 s | 10 s |
+| netlists, layouts, benches | 0 s | 1 s |
+| tests (463 passed, 4 listed misses) | 48 s | 53 s |
+| signoff | 9 s | 18 s |
+| total | 110 s | 159 s |
