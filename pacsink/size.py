@@ -50,6 +50,18 @@ class SizeError(Exception):
     pass
 
 
+# what ends a run with status FAILED and one line instead of a traceback
+ERRORS = (search.SearchError, sizing.SizingError, SizeError, startpoint.StartpointError, kits.KitError,
+          ngspice.SimulationError, design.DesignError, worst.WorstError)
+
+
+def _setup(args, log=print):
+    spec = startpoint.read_specification(args.limits)
+    kit = kits.open_kit(spec.kit)
+    base = design.load(args.start)
+    return sizing.Evaluator(spec, kit, base, args.build, max(1, args.jobs), log=log), base
+
+
 def constraints(evaluator):
     return [search.Constraint(row.bound.row, row.bound.row, row.bound.min, row.bound.max, SCALES[row.bound.row],
                               row.bound.unit) for row in evaluator.rows]
@@ -194,11 +206,7 @@ def header(feasible):
 
 # COMMAND
 def run(args, log=print):
-    spec = startpoint.read_specification(args.limits)
-    kit = kits.open_kit(spec.kit)
-    base = design.load(args.start)
-    evaluator = sizing.Evaluator(spec, kit, base, args.build, max(1, args.jobs), log=log)
-    task = problem(evaluator, base)
+    evaluator, base = _setup(args, log)
 
     if args.values:
         values = design.load(args.values).get("search", {}).get("variables")
@@ -207,7 +215,8 @@ def run(args, log=print):
         result = None
         chosen_values = {variable.name: search.snap(variable, values[variable.name]) for variable in VARIABLES}
     else:
-        result = search.search(task, args.seed, args.evaluations, args.population, [start_values(base)], log)
+        result = search.search(problem(evaluator, base), args.seed, args.evaluations, args.population,
+                               [start_values(base)], log)
         chosen_values = dict(result.chosen.values)
 
     # the chosen point again, with the runs that no search needs
@@ -221,14 +230,10 @@ def run(args, log=print):
 
 def compare(args, argv):
     try:
-        spec = startpoint.read_specification(args.limits)
-        kit = kits.open_kit(spec.kit)
-        base = design.load(args.start)
-        evaluator = sizing.Evaluator(spec, kit, base, args.build, max(1, args.jobs))
+        evaluator, base = _setup(args)
         rows = search_cost.compare(problem(evaluator, base), args.seed, args.evaluations, args.population, args.batch,
                                    [start_values(base)])
-    except (search.SearchError, sizing.SizingError, startpoint.StartpointError, kits.KitError,
-            ngspice.SimulationError, design.DesignError, worst.WorstError) as error:
+    except ERRORS as error:
         print(f"size: {error}", file=sys.stderr)
         return FAILED
     command = "python -m pacsink.size " + " ".join(argv if argv is not None else sys.argv[1:])
@@ -265,8 +270,7 @@ def main(argv=None):
             path = design.save(point, header(True), args.out)
         else:
             path = design.save(point, header(False), args.infeasible_out)
-    except (search.SearchError, sizing.SizingError, SizeError, startpoint.StartpointError, kits.KitError,
-            ngspice.SimulationError, design.DesignError, worst.WorstError) as error:
+    except ERRORS as error:
         print(f"size: {error}", file=sys.stderr)
         return FAILED
     elapsed = time.monotonic() - begin
