@@ -38,15 +38,19 @@ design: $(STAMP)
 startpoint: $(STAMP)
 	$(PY) -m pacsink.startpoint --out design/startpoint.toml
 
-# searches the unit cell and its vbias line; writes design/csdac8.toml only when every row is met,
-# and otherwise the least infeasible point to runs/size/, exiting with status 1
+# searches the unit cell and its vbias line, then the Vbias generator; each stage writes design/csdac8.toml
+# only when every row is met, and otherwise its least infeasible point to runs/, exiting with status 1
 size: $(STAMP)
 	$(PY) -m pacsink.size --report runs/size.md --infeasible-out runs/size/least_infeasible.toml
+	$(PY) -m pacsink.vbias_size --report runs/vbias_size.md --infeasible-out runs/vbias_size/least_infeasible.toml
 
 # the committed design point evaluated again from its search variables, for signoff's rebuilt check
 size-record: $(STAMP)
 	$(PY) -m pacsink.size --values design/csdac8.toml --out build/design/csdac8.toml \
 		--infeasible-out build/size/record_infeasible.toml --build build/size/record
+	$(PY) -m pacsink.vbias_size --values design/csdac8.toml --cell build/design/csdac8.toml \
+		--out build/design/csdac8.toml --infeasible-out build/vbias_size/record_infeasible.toml \
+		--build build/vbias_size/record
 
 netlists: $(STAMP)
 	$(PY) -m pacsink.netlist
@@ -56,6 +60,7 @@ layouts: $(STAMP)
 
 benches: $(STAMP)
 	$(PY) -m pacsink.benches
+	$(PY) -m pacsink.vbias_benches
 
 signoff: design size-record netlists layouts benches
 	signoff run $(CONFIG)

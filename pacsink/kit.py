@@ -16,6 +16,10 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 # libraries that set the MOS corner, by device family
 CORNER_LIBRARIES = {"hv": "cornerMOShv.lib", "lv": "cornerMOSlv.lib"}
 
+# libraries of the passive and bipolar devices, with the prefix of their sections
+EXTREME_LIBRARIES = {"res": "cornerRES.lib", "cap": "cornerCAP.lib", "hbt": "cornerHBT.lib"}
+EXTREMES = ("typ", "bcs", "wcs")
+
 
 class KitError(Exception):
     pass
@@ -62,6 +66,19 @@ class Kit:
             if name not in sections:
                 raise KitError(f"{self.corner_library(family)}: no section {name}")
             lines.append(f".lib {CORNER_LIBRARIES[family]} {name}")
+        return lines
+
+    def block_lines(self, process, extreme):
+        """The .lib lines of a block with resistors, capacitors and bipolars: MOS at the process corner,
+        and the others at one extreme."""
+        if extreme not in EXTREMES:
+            raise KitError(f"no library extreme {extreme!r}; known: {', '.join(EXTREMES)}")
+        lines = self.corner_lines(process)
+        for prefix, library in EXTREME_LIBRARIES.items():
+            name = f"{prefix}_{extreme}"
+            if name not in library_sections(self.models / library):
+                raise KitError(f"{self.models / library}: no section {name}")
+            lines.append(f".lib {library} {name}")
         return lines
 
 

@@ -323,6 +323,7 @@ def build(point, out_dir=BUILD):
     out_dir.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
+    options.gds2_write_timestamps = False  # the same design point gives the same bytes
     written = []
     for name, sheet in drawn:
         target = out_dir / f"{name}.gds"

@@ -24,6 +24,9 @@ ERROR_LINES = re.compile(
     re.IGNORECASE,
 )
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
+# A failed step of the operating-point homotopy hands over to the next method; only the last one's
+# failure voids the run, and ngspice reports that with a line that ERROR_LINES catches.
+HANDOVER_LINES = re.compile(r"^\s*Warning: (Dynamic|True) gmin stepping failed\s*$")
 
 
 class SimulationError(Exception):
@@ -107,7 +110,8 @@ def parse(text, origin="ngspice"):
 
 
 def errors(text):
-    return [line.strip() for line in text.splitlines() if ERROR_LINES.search(line) and not FIGURE_LINE.match(line)]
+    return [line.strip() for line in text.splitlines()
+            if ERROR_LINES.search(line) and not FIGURE_LINE.match(line) and not HANDOVER_LINES.match(line)]
 
 
 def run(deck, folder, kit, figures=(), timeout=TIMEOUT_S):

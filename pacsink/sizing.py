@@ -68,8 +68,8 @@ class SizingError(Exception):
 def dc_conditions(spec):
     """Every locked corner, with its supplies, at every temperature the rows name."""
     temps = sorted({spec.temp_range[0], 27.0, spec.temp_range[1]})
-    return [Condition(condition_name(corner.name, temp), corner.process, temp, corner.dvdd, corner.avdd)
-            for corner in spec.corners for temp in temps]
+    return [Condition(condition_name(corner.name, temp), corner.process, temp, corner.dvdd, corner.avdd,
+                      corner.extreme) for corner in spec.corners for temp in temps]
 
 
 def condition_name(corner, temp):

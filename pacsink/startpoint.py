@@ -94,6 +94,7 @@ class Condition:
     temp: float
     dvdd: float
     avdd: float
+    extreme: str = "typ"  # res, cap and hbt libraries: typ, bcs or wcs
 
     @property
     def key(self):
@@ -124,6 +125,14 @@ def _row(rows, name, key, path):
     return float(value)
 
 
+def _extreme(corner, path):
+    """The one library extreme of a corner's resistors, capacitors and bipolars."""
+    found = {corner.get(key, "typ") for key in ("res", "cap", "hbt")}
+    if len(found) != 1 or not found <= {"typ", "bcs", "wcs"}:
+        raise StartpointError(f"{path}: corner {corner.get('name')!r} mixes res, cap and hbt extremes {sorted(found)}")
+    return found.pop()
+
+
 def read_specification(path=LIMITS_FILE):
     path = Path(path)
     if not path.is_file():
@@ -139,7 +148,7 @@ def read_specification(path=LIMITS_FILE):
     for corner in limits.get("corner", []):
         try:
             corners.append(Condition(corner["name"], corner["process"], float(corner["temp"]),
-                                     float(corner["params"]["dvdd"]), float(corner["vdd"])))
+                                     float(corner["params"]["dvdd"]), float(corner["vdd"]), _extreme(corner, path)))
         except (KeyError, TypeError, ValueError) as error:
             raise StartpointError(f"{path}: corner {corner.get('name')!r} lacks {error}") from None
         temps.add(float(corner["temp"]))

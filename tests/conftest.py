@@ -11,4 +11,9 @@ def kit():
 
 @pytest.fixture(scope="module")
 def point():
-    return design.load(design.STARTPOINT_FILE)
+    # the start point sizes the unit cell only; the generator takes its hand-written start sizes
+    from pacsink.cells import vbias
+
+    start = design.load(design.STARTPOINT_FILE)
+    start.setdefault("vbias", vbias.start_sizes())
+    return start

@@ -36,6 +36,17 @@ def test_error_line_fails_even_with_exit_zero(kit, tmp_path):
         ngspice.run(DECK.format(extra="let broken = 1/0"), tmp_path / "error", kit, ("current",))
 
 
+def test_gmin_handover_is_no_error():
+    text = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+    assert ngspice.errors(text) == []
+    assert ngspice.errors(text + "Warning: True gmin stepping failed\n") == []
+
+
+def test_failed_operating_point_is_an_error():
+    assert ngspice.errors("Warning: source stepping failed\n")
+    assert ngspice.errors("doAnalyses: iteration limit reached\nop simulation(s) aborted\n")
+
+
 def test_deck_error_fails(kit, tmp_path):
     deck = DECK.format(extra="").replace("R1 a 0 1k", "X1 a 0 no_such_cell")
     with pytest.raises(ngspice.SimulationError, match="unknown subckt|exited"):

@@ -8,7 +8,7 @@ from typing import Callable
 import jinja2
 
 FOLDER = Path(__file__).resolve().parent
-MODULES = ("icell",)
+MODULES = ("icell", "vbias")
 
 
 @dataclass(frozen=True)
@@ -19,11 +19,13 @@ class Cell:
 
 
 def environment():
-    return jinja2.Environment(
+    env = jinja2.Environment(
         loader=jinja2.FileSystemLoader(FOLDER),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
+    env.filters["um"] = lambda value: f"{round(float(value), 4):g}"  # no digits lost below 0.1 nm
+    return env
 
 
 def registry():

@@ -1,0 +1,510 @@
+"""pacsink vbias_size: search the Vbias generator's output stages and trim over the corners, reduce, re-simulate."""
+
+import argparse
+import copy
+import hashlib
+import math
+import os
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from pacsink import design, ngspice, search, sizing, startpoint, vbias_benches, worst
+from pacsink import kit as kits
+from pacsink.cells import icell, vbias
+
+BUILD = design.ROOT / "build" / "vbias_size"
+TEMPLATES = "vbias_sizing"
+SEED = 1
+EVALUATIONS = 36
+POPULATION = 12
+RESIMULATION_TOLERANCE = 1e-3
+INFEASIBLE = 1
+FAILED = 2
+
+# BUDGETS
+PHASE_MARGIN_MIN_DEG = 45.0
+KICK_MAX_MV = 0.4
+KICK_MAX_LSB = 0.1  # the vbias driver's share of the settling band, referred to 255 cells
+QUIESCENT_MAX_UA = 200.0
+FULL_SCALE_MA = 2.0
+LOOP_SETTINGS = (0, 4, 7)
+NOMINAL_SETTING = 4
+FINGER_MAX_UM = 10.0
+GRID_UM = 0.01  # finger widths, so that w / ng stays on the layout grid
+FAILED_FIGURES = {"pm_bandgap": 0.0, "pm_replica": 0.0, "pm_vbias_stage": 0.0, "pm_vcasc_stage": 0.0,
+                  "kick_mv": 10.0, "kick_lsb": 10.0, "quiescent": 1000.0, "full_scale_err": 100.0}
+
+# loop-gain sweep
+AC = {"points": 40, "low": 100.0, "high": 1e9}
+LINE_VBIAS_F = vbias_benches.LINE_VBIAS_PF * 1e-12
+LINE_VCASC_F = vbias_benches.LINE_VCASC_PF * 1e-12
+
+# SEARCH VARIABLES
+VARIABLES = (
+    search.Variable("stage_ua", 20.0, 120.0, 2.0, "uA", "standing current of the vbias stage, an nbias mirror"),
+    search.Variable("drain_l", 20.0, 200.0, 1.0, "um", "the vbias follower's drain resistor; sets its current"),
+    search.Variable("follower_w", 4.0, 40.0, 0.5, "um", "vbias follower, 0.5 um long"),
+    search.Variable("shunt_w", 5.0, 60.0, 1.0, "um", "vbias shunt PMOS, 0.45 um long"),
+    search.Variable("casc_ua", 8.0, 60.0, 2.0, "uA", "standing current of the vcasc stage, an nbias mirror"),
+    search.Variable("casc_drain_l", 10.0, 60.0, 1.0, "um", "segment of the vcasc follower's drain resistor (10 segments)"),
+    search.Variable("trim_l", 20.0, 45.0, 0.1, "um", "trim segment of the conversion resistor; centres the full scale"),
+)
+
+# scale of each row's margin, in its own unit
+SCALES = {"pm_bandgap": 45.0, "pm_replica": 45.0, "pm_vbias_stage": 45.0, "pm_vcasc_stage": 45.0,
+          "kick_mv": KICK_MAX_MV, "kick_lsb": KICK_MAX_LSB, "quiescent": QUIESCENT_MAX_UA}
+
+ROWS = (
+    *(worst.Bound(f"pm_{name}", min=PHASE_MARGIN_MIN_DEG, unit="deg") for name in vbias.LOOPS),
+    worst.Bound("kick_mv", max=KICK_MAX_MV, unit="mV"),
+    worst.Bound("kick_lsb", max=KICK_MAX_LSB, unit="LSB"),
+    worst.Bound("quiescent", max=QUIESCENT_MAX_UA, unit="uA"),
+)
+ABOUT = {
+    "pm_bandgap": "phase margin of the bandgap loop at settings 0, 4 and 7",
+    "pm_replica": "phase margin of the replica loop with the whole vbias line, settings 0, 4 and 7",
+    "pm_vbias_stage": "phase margin of the vbias stage's local loop",
+    "pm_vcasc_stage": "phase margin of the vcasc stage's local loop",
+    "kick_mv": "vbias error 35 ns after a full-scale step of the matrix model, either way",
+    "kick_lsb": "that error as output current of 255 cells",
+    "quiescent": "generator's AVDD current, largest over settings 0, 4 and 7",
+}
+
+OBJECTIVES = (
+    search.Objective("quiescent", "quiescent", QUIESCENT_MAX_UA, "uA"),
+    search.Objective("kick_lsb", "kick_lsb", KICK_MAX_LSB, "LSB"),
+    search.Objective("full_scale", "full_scale_err", 10.0, "%"),
+)
+
+
+class SizeError(Exception):
+    pass
+
+
+ERRORS = (search.SearchError, SizeError, startpoint.StartpointError, kits.KitError, ngspice.SimulationError,
+          design.DesignError, worst.WorstError, vbias_benches.BenchError, vbias_benches.FigureError)
+
+
+# DESIGN POINT
+def fingers(width):
+    """Finger count and total width: fingers of at most FINGER_MAX_UM on the kit's grid."""
+    count = max(1, math.ceil(width / FINGER_MAX_UM - 1e-9))
+    finger = round(width / count / GRID_UM) * GRID_UM
+    return count, round(finger * count, 6)
+
+
+def make_sizes(values, start):
+    sizes = copy.deepcopy(start)
+    for name, width in (("Msink", values["stage_ua"]), ("Mfollower", values["follower_w"]),
+                        ("Mshunt", values["shunt_w"]), ("Mcasc_sink", values["casc_ua"])):
+        count, total = fingers(width)
+        sizes[name]["w_um"] = total
+        sizes[name]["ng"] = count
+    sizes["Rdrain"]["l_um"] = float(values["drain_l"])
+    sizes["Rcasc_drain"]["l_um"] = float(values["casc_drain_l"])
+    sizes["Rconvert_trim"]["l_um"] = float(values["trim_l"])
+    return sizes
+
+
+def start_values(start):
+    values = {
+        "stage_ua": start["Msink"]["w_um"], "drain_l": start["Rdrain"]["l_um"],
+        "follower_w": start["Mfollower"]["w_um"], "shunt_w": start["Mshunt"]["w_um"],
+        "casc_ua": start["Mcasc_sink"]["w_um"], "casc_drain_l": start["Rcasc_drain"]["l_um"],
+        "trim_l": start["Rconvert_trim"]["l_um"],
+    }
+    return {variable.name: search.snap(variable, min(max(values[variable.name], variable.low), variable.high))
+            for variable in VARIABLES}
+
+
+def with_sizes(cell_point, sizes):
+    point = copy.deepcopy(cell_point)
+    point["vbias"] = sizes
+    return point
+
+
+def _key(text):
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+# DECKS
+def _number(value):
+    return f"{value:.6g}"
+
+
+def loop_job(kit, point, corner, cells, settings=LOOP_SETTINGS):
+    deck = ngspice.render(
+        "loop.sp.j2", TEMPLATES, title=f"{corner.name}, {corner.temp:g} C", fmt=_number,
+        libraries=kit.block_lines(corner.process, corner.extreme), temp=corner.temp, cells=cells,
+        probe_ports=vbias.probe_ports(), loops=vbias.LOOPS, vbias=point["bias"]["vbias_v"],
+        vcasc=point["bias"]["vcasc_v"], vbg=vbias_benches.BANDGAP_V, cells_on=vbias_benches.CELLS,
+        line_vbias_f=LINE_VBIAS_F, line_vcasc_f=LINE_VCASC_F, load_ohm=vbias_benches.CELLS * vbias_benches.LOAD_OHM,
+        avdd=corner.avdd, dvdd=corner.dvdd, settings=settings, **AC)
+    figures = [f"pm_s{s}_{name}_deg" for s in settings for name in vbias.LOOPS]
+    figures += [f"iavdd_s{s}_ua" for s in settings] + [f"ifs_s{s}_ma" for s in settings]
+    return ngspice.Job(name=f"loop_{corner.name}", deck=deck, figures=tuple(figures))
+
+
+def kick_job(kit, point, corner, netlist):
+    own = {
+        "libraries": kit.block_lines(corner.process, corner.extreme),
+        "temp": corner.temp, "vdd": corner.avdd, "dvdd": corner.dvdd,
+        "cells": [str((netlist.parent / "icell.spice").resolve()), str(netlist.resolve())],
+    }
+    deck = vbias_benches.render_decks(point, own=own)["vbias_kick"]
+    return ngspice.Job(name=f"kick_{corner.name}", deck=deck,
+                       post=lambda folder, _: vbias_benches.POSTS["vbias_kick"](folder), post_name="vbias_kick")
+
+
+# EVALUATION
+class Evaluator:
+    def __init__(self, spec, kit, cell_point, start, build, workers, log=print):
+        self.spec, self.kit, self.cell_point, self.start = spec, kit, cell_point, start
+        self.build = Path(build)
+        self.workers = workers
+        self.log = log
+        self.cache = ngspice.Cache(self.build / "cache")
+        self.count = 0
+
+    def netlists(self, point):
+        """The point's icell and vbias netlists, in a folder named by their text, so that a deck that
+        includes them is keyed by what they hold."""
+        cells = icell.render(point)
+        generator = vbias.render(point)
+        folder = self.build / "netlists" / _key(cells + generator)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "icell.spice").write_text(cells)
+        (folder / "vbias.spice").write_text(generator)
+        return folder / "vbias.spice", cells + "\n" + vbias.render(point, probe=True)
+
+    def jobs(self, point, tag):
+        netlist, probe_cells = self.netlists(point)
+        jobs = []
+        for corner in self.spec.corners:
+            for job in (loop_job(self.kit, point, corner, probe_cells), kick_job(self.kit, point, corner, netlist)):
+                job.name = f"{tag}_{job.name}"
+                jobs.append(job)
+        return jobs
+
+    def _run(self, job):
+        stored = self.cache.get(job, self.kit)
+        if stored is not None:
+            job.result, job.cached = stored, True
+            return job
+        ngspice.run_job(job, self.build / "runs" / job.name, self.kit)
+        self.cache.put(job, self.kit, job.result)
+        return job
+
+    def evaluate(self, batch, tolerate=False):
+        """Samples of each point. With tolerate, a point whose run fails gives None, so that a search
+        can count it as violating every row; otherwise the failure ends the evaluation."""
+        points = [with_sizes(self.cell_point, make_sizes(values, self.start)) for values in batch]
+        jobs = []
+        for index, point in enumerate(points):
+            jobs += self.jobs(point, f"p{index}")
+        failed = {}
+
+        def one(job):
+            try:
+                return self._run(job)
+            except (ngspice.SimulationError, vbias_benches.FigureError) as error:
+                if not tolerate:
+                    raise
+                failed[job.name] = str(error)
+                return job
+
+        with ThreadPoolExecutor(max_workers=self.workers) as pool:
+            done = list(pool.map(one, jobs))
+        self.count += sum(not job.cached for job in done if job.name not in failed)
+        for name, error in failed.items():
+            self.log(f"vbias_size: {name} failed and counts as violating every row: {error.splitlines()[0][:200]}")
+        results = {job.name: job.result for job in done}
+        evaluated = []
+        for index in range(len(points)):
+            names = [f"p{index}_{kind}_{corner.name}" for corner in self.spec.corners for kind in ("loop", "kick")]
+            if any(name in failed for name in names):
+                evaluated.append(None)
+                continue
+            evaluated.append(samples(self.spec, {corner.name: (results[f"p{index}_loop_{corner.name}"],
+                                                               results[f"p{index}_kick_{corner.name}"])
+                                                 for corner in self.spec.corners}))
+        return evaluated
+
+
+def where(corner, **more):
+    return {"condition": corner.name, "process": corner.process, "temp_c": corner.temp, "avdd_v": corner.avdd,
+            "dvdd_v": corner.dvdd, **more}
+
+
+def samples(spec, runs):
+    """Samples of every row and the full-scale figures, from the loop and kick runs of each corner."""
+    try:
+        return _samples(spec, runs)
+    except KeyError as error:
+        raise SizeError(f"no figure {error} in the runs") from None
+
+
+def _samples(spec, runs):
+    rows = {bound.row: [] for bound in ROWS}
+    full_scale = []
+    for corner in spec.corners:
+        loop, kick = runs[corner.name]
+        for setting in LOOP_SETTINGS:
+            for name in vbias.LOOPS:
+                rows[f"pm_{name}"].append(worst.Sample(loop[f"pm_s{setting}_{name}_deg"],
+                                                       where(corner, bench="loop", setting=setting)))
+            rows["quiescent"].append(worst.Sample(loop[f"iavdd_s{setting}_ua"],
+                                                  where(corner, bench="loop", setting=setting)))
+        for direction in ("up", "down"):
+            rows["kick_mv"].append(worst.Sample(kick[f"kick_{direction}_mv"],
+                                                where(corner, bench="kick", direction=direction)))
+            rows["kick_lsb"].append(worst.Sample(kick[f"kick_{direction}_lsb"],
+                                                 where(corner, bench="kick", direction=direction)))
+        full_scale.append(worst.Sample(loop[f"ifs_s{NOMINAL_SETTING}_ma"], where(corner, bench="loop")))
+    return {"rows": rows, "full_scale": full_scale}
+
+
+def figures(evaluated):
+    """The search's figures of one point: every row's worst and the full-scale error. A point whose
+    runs failed takes figures that violate every row."""
+    if evaluated is None:
+        return dict(FAILED_FIGURES)
+    result = {bound.row: worst.reduce(bound, evaluated["rows"][bound.row]).value for bound in ROWS}
+    errors = [abs(sample.value / FULL_SCALE_MA - 1) * 100 for sample in evaluated["full_scale"]]
+    if not errors or not all(math.isfinite(error) for error in errors):
+        raise SizeError(f"full-scale figures {[sample.value for sample in evaluated['full_scale']]} are not numbers")
+    result["full_scale_err"] = max(errors)
+    return result
+
+
+def problem(evaluator):
+    def evaluate(batch):
+        return [figures(item) for item in evaluator.evaluate(batch, tolerate=True)]
+
+    constraints = [search.Constraint(bound.row, bound.row, bound.min, bound.max, SCALES[bound.row], bound.unit)
+                   for bound in ROWS]
+    return search.Problem(list(VARIABLES), list(OBJECTIVES), constraints, evaluate)
+
+
+# LOOP REPORT
+def loop_report(args, log=print):
+    """Phase margin of every loop at all 8 settings, every locked corner and -40, 27 and 125 C, as a
+    markdown table; the search itself holds settings 0, 4 and 7 at each corner's own temperature."""
+    spec = startpoint.read_specification(args.limits)
+    kit = kits.open_kit(spec.kit)
+    point = design.load(args.cell)
+    evaluator = Evaluator(spec, kit, cell_part(point), vbias.start_sizes(args.start), args.build,
+                          max(1, args.jobs), log)
+    _, probe_cells = evaluator.netlists(point)
+    conditions = sizing.dc_conditions(spec)
+    jobs = []
+    for condition in conditions:
+        job = loop_job(kit, point, condition, probe_cells, settings=tuple(range(8)))
+        job.name = f"report_{condition.name}"
+        jobs.append(job)
+    done = {job.name: job.result for job in ngspice.run_many(jobs, evaluator.build / "report", kit,
+                                                              evaluator.workers, evaluator.cache)}
+    lines = ["# Loop phase margins of the Vbias generator", "",
+             f"Made by `python -m pacsink.vbias_size --loop-report {args.loop_report}` from the design point "
+             f"{args.cell}. Tian's method on the probe copy of the netlist, the matrix at code 255 on the line, "
+             "each corner with its own AVDD and DVDD. Least phase margin over the 8 settings, in degrees, "
+             "and the full scale at setting 4.", "",
+             "| condition | " + " | ".join(vbias.LOOPS) + " | full scale at setting 4 (mA) |",
+             "|---|" + "---|" * (len(vbias.LOOPS) + 1)]
+    for condition in conditions:
+        run = done[f"report_{condition.name}"]
+        margins = [min(run[f"pm_s{setting}_{name}_deg"] for setting in range(8)) for name in vbias.LOOPS]
+        lines.append(f"| {condition.name} | " + " | ".join(f"{value:.1f}" for value in margins)
+                     + f" | {run[f'ifs_s{NOMINAL_SETTING}_ma']:.4f} |")
+    Path(args.loop_report).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.loop_report).write_text("\n".join(lines) + "\n")
+    return min(min(run[f"pm_s{s}_{name}_deg"] for s in range(8) for name in vbias.LOOPS) for run in done.values())
+
+
+# RE-SIMULATION
+def resimulate(evaluator, point, worsts, root):
+    """Every worst case run again from a fresh render in a fresh folder, without the cache."""
+    root = Path(root)
+    if root.exists():
+        shutil.rmtree(root)
+    corners = {corner.name: corner for corner in evaluator.spec.corners}
+    netlist, probe_cells = evaluator.netlists(point)
+    entries, failed = {}, []
+    for name, item in worsts.items():
+        corner = corners[item.where["condition"]]
+        if item.where["bench"] == "loop":
+            job = loop_job(evaluator.kit, point, corner, probe_cells)
+            run = ngspice.run_job(job, root / f"{name}_{job.name}", evaluator.kit).result
+            if name == "quiescent":
+                fresh = run[f"iavdd_s{item.where['setting']}_ua"]
+            else:
+                fresh = run[f"pm_s{item.where['setting']}_{name.removeprefix('pm_')}_deg"]
+        else:
+            job = kick_job(evaluator.kit, point, corner, netlist)
+            run = ngspice.run_job(job, root / f"{name}_{job.name}", evaluator.kit).result
+            fresh = run[f"kick_{item.where['direction']}_{name.removeprefix('kick_')}"]
+        difference = abs(fresh - item.value) / max(abs(item.value), 1e-12)
+        entries[name] = {"search": item.value, "resimulated": fresh, "difference": difference,
+                         "agrees": difference <= RESIMULATION_TOLERANCE}
+        if difference > RESIMULATION_TOLERANCE:
+            failed.append(f"{name}: {item.value:.6g} in the search, {fresh:.6g} re-simulated")
+    if failed:
+        raise SizeError("re-simulation disagrees: " + "; ".join(failed))
+    return entries
+
+
+# WRITING
+def _round(value):
+    return float(f"{value:.6g}") if isinstance(value, float) else value
+
+
+def _rounded(table):
+    return {key: _rounded(value) if isinstance(value, dict) else _round(value) for key, value in table.items()}
+
+
+def full_scale_table(evaluated):
+    table = {}
+    for sample in evaluated["full_scale"]:
+        table[sample.where["condition"]] = {
+            "ifs_ma": sample.value, "error_pct": (sample.value / FULL_SCALE_MA - 1) * 100,
+            "temp_c": sample.where["temp_c"], "avdd_v": sample.where["avdd_v"], "setting": NOMINAL_SETTING}
+    return table
+
+
+def vbias_tables(sizes, values, worsts, resimulated, evaluated):
+    rows = {}
+    for row in worst.table(worsts.values()):
+        name = row.pop("row")
+        rows[name] = {**row, "about": ABOUT[name]}
+    return {
+        "vbias": sizes,
+        "vbias_search": {"variables": values},
+        "vbias_worst": _rounded(rows),
+        "vbias_resimulated": _rounded(resimulated),
+        "vbias_full_scale": _rounded(full_scale_table(evaluated)),
+    }
+
+
+HEADER = ("Generated by pacsink.size (unit cell) and pacsink.vbias_size (Vbias generator) from the start point, "
+          "the generator's start sizes,\nsignoff/csdac8.limits.toml and the kit; do not edit. Regenerate with "
+          "`make size`.")
+
+
+GENERATOR_TABLES = ("vbias", "vbias_search", "vbias_worst", "vbias_resimulated", "vbias_full_scale")
+
+
+def cell_part(point):
+    """The unit cell's part of a design point, without what this command writes."""
+    return {key: value for key, value in point.items() if key not in GENERATOR_TABLES}
+
+
+def run(args, log=print):
+    spec = startpoint.read_specification(args.limits)
+    kit = kits.open_kit(spec.kit)
+    cell_point = cell_part(design.load(args.cell))
+    start = vbias.start_sizes(args.start)
+    evaluator = Evaluator(spec, kit, cell_point, start, args.build, max(1, args.jobs), log)
+
+    if args.values:
+        values = design.load(args.values).get("vbias_search", {}).get("variables")
+        if not isinstance(values, dict) or any(variable.name not in values for variable in VARIABLES):
+            raise SizeError(f"{args.values}: no [vbias_search.variables] table with every variable of the search")
+        result = None
+        chosen = {variable.name: search.snap(variable, values[variable.name]) for variable in VARIABLES}
+    else:
+        result = search.search(problem(evaluator), args.seed, args.evaluations, args.population,
+                               [start_values(start)], log)
+        chosen = dict(result.chosen.values)
+
+    sizes = make_sizes(chosen, start)
+    evaluated = evaluator.evaluate([chosen])[0]
+    worsts = {bound.row: worst.reduce(bound, evaluated["rows"][bound.row]) for bound in ROWS}
+    point = with_sizes(cell_point, sizes)
+    resimulated = resimulate(evaluator, point, worsts, Path(args.build) / "resimulation")
+    point.update(vbias_tables(sizes, chosen, worsts, resimulated, evaluated))
+    return result, point, worsts, evaluator
+
+
+def record(command, result, point, worsts, evaluator, elapsed, path):
+    lines = ["# Sizing run of the Vbias generator", "",
+             f"Made by `{command}` in {elapsed:.0f} s with {evaluator.workers} ngspice runs at a time "
+             f"({evaluator.count} runs, the rest from the cache). The point was written to `{path}`.", ""]
+    if result is not None:
+        lines += [f"NSGA-II with seed {result.seed} evaluated {len(result.evaluations)} points. "
+                  + (f"The first feasible point was evaluation {result.first_feasible}, and the front holds "
+                     f"{len(result.front)} points." if result.feasible else "None met every row."), ""]
+    lines += ["| variable | value |", "|---|---|"]
+    lines += [f"| {name} | {value:g} |" for name, value in point["vbias_search"]["variables"].items()]
+    lines += ["", "| row | worst | limit | margin | where | met | re-simulated |", "|---|---|---|---|---|---|---|"]
+    for name, item in worsts.items():
+        place = " ".join(f"{key} {item.where[key]}" for key in ("condition", "setting", "direction")
+                         if key in item.where)
+        again = point["vbias_resimulated"][name]["resimulated"]
+        lines.append(f"| {name} | {item.value:.4g} | {item.kind} {item.limit:g} | {item.margin:+.4g} | {place} | "
+                     f"{'yes' if item.met else 'no'} | {again:.4g} |")
+    lines += ["", "Full scale at setting 4, each corner at its own supply and temperature (recorded, not searched "
+              "on as a row):", "", "| corner | full scale (mA) | error (%) |", "|---|---|---|"]
+    for name, entry in point["vbias_full_scale"].items():
+        lines.append(f"| {name} | {entry['ifs_ma']:.4f} | {entry['error_pct']:+.2f} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="pacsink vbias_size")
+    parser.add_argument("--cell", default=str(design.DESIGN_FILE), help="design point of the unit cell")
+    parser.add_argument("--out", default=str(design.DESIGN_FILE))
+    parser.add_argument("--infeasible-out", default=str(BUILD / "least_infeasible.toml"))
+    parser.add_argument("--start", default=str(vbias.START_FILE))
+    parser.add_argument("--limits", default=str(startpoint.LIMITS_FILE))
+    parser.add_argument("--build", default=str(BUILD))
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--evaluations", type=int, default=EVALUATIONS)
+    parser.add_argument("--population", type=int, default=POPULATION)
+    parser.add_argument("--values", default=None, help="evaluate the variables of a written design point, no search")
+    parser.add_argument("--report", default=None, metavar="FILE")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--loop-report", default=None, metavar="FILE",
+                        help="phase margins of the written design point at every setting and condition, no search")
+    args = parser.parse_args(argv)
+
+    if args.loop_report:
+        try:
+            least = loop_report(args)
+        except ERRORS as error:
+            print(f"vbias_size: {error}", file=sys.stderr)
+            return FAILED
+        print(f"vbias_size: least phase margin {least:.1f} degrees; wrote {args.loop_report}")
+        return 0 if least >= PHASE_MARGIN_MIN_DEG else INFEASIBLE
+
+    begin = time.monotonic()
+    try:
+        result, point, worsts, evaluator = run(args)
+        feasible = all(item.met for item in worsts.values())
+        header = HEADER if feasible else HEADER + "\nNo point met every row: this is the least infeasible point."
+        path = design.save(point, header, args.out if feasible else args.infeasible_out)
+    except ERRORS as error:
+        print(f"vbias_size: {error}", file=sys.stderr)
+        return FAILED
+    elapsed = time.monotonic() - begin
+    for name, item in worsts.items():
+        print(f"vbias_size: {name:15s} {item.value:10.4g} {item.kind} {item.limit:g}, margin {item.margin:+.4g} "
+              f"at {item.where['condition']}: {'met' if item.met else 'VIOLATED'}")
+    print(f"vbias_size: {evaluator.count} ngspice runs in {elapsed:.0f} s, {evaluator.workers} at a time")
+    if args.report:
+        command = "python -m pacsink.vbias_size " + " ".join(argv if argv is not None else sys.argv[1:])
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(record(command, result, point, worsts, evaluator, elapsed, path))
+    if not feasible:
+        violated = ", ".join(name for name, item in worsts.items() if not item.met)
+        print(f"vbias_size: no point meets every row; the least infeasible one violates {violated}; written to {path}",
+              file=sys.stderr)
+        return INFEASIBLE
+    print(f"vbias_size: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,239 @@
+import math
+
+import pytest
+
+from pacsink import design, startpoint, worst
+from pacsink import vbias_size as vs
+from pacsink.cells import vbias
+
+SETTINGS = vs.LOOP_SETTINGS
+BOUNDS = {bound.row: bound for bound in vs.ROWS}
+VALUES = {"stage_ua": 62.0, "drain_l": 150.0, "follower_w": 23.5, "shunt_w": 37.0, "casc_ua": 36.0,
+          "casc_drain_l": 45.0, "trim_l": 27.3}
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return startpoint.read_specification()
+
+
+@pytest.fixture(scope="module")
+def start():
+    return vbias.start_sizes()
+
+
+def loop_run():
+    run = {f"pm_s{setting}_{name}_deg": 60.0 for setting in SETTINGS for name in vbias.LOOPS}
+    run.update({f"iavdd_s{setting}_ua": 150.0 for setting in SETTINGS})
+    run[f"ifs_s{vs.NOMINAL_SETTING}_ma"] = 2.0
+    return run
+
+
+def kick_run():
+    return {"kick_up_mv": 0.2, "kick_down_mv": 0.2, "kick_up_lsb": 0.05, "kick_down_lsb": 0.05}
+
+
+def runs(spec):
+    return {corner.name: (loop_run(), kick_run()) for corner in spec.corners}
+
+
+def names(spec):
+    return [corner.name for corner in spec.corners]
+
+
+def flat(sizes):
+    return {(device, key): value for device, table in sizes.items() for key, value in table.items()}
+
+
+# FINGERS
+def test_fingers_of_22_um():
+    assert vs.fingers(22.0) == (3, 21.99)
+
+
+def test_fingers_at_and_past_the_limit():
+    assert vs.fingers(10.0) == (1, 10.0)
+    count, total = vs.fingers(10.01)
+    assert count == 2
+    assert total == pytest.approx(10.0, abs=0.01)
+
+
+def test_fingers_on_grid_and_short():
+    for width in (0.5 * step for step in range(1, 241)):
+        count, total = vs.fingers(width)
+        finger = total / count
+        assert finger <= vs.FINGER_MAX_UM + 1e-9, width
+        assert finger / vs.GRID_UM == pytest.approx(round(finger / vs.GRID_UM), abs=1e-6), width
+        assert count == 1 or width / (count - 1) > vs.FINGER_MAX_UM, width
+        assert total == pytest.approx(width, abs=count * vs.GRID_UM / 2 + 1e-9), width
+
+
+# DESIGN POINT
+def test_each_variable_lands_on_its_device(start):
+    sizes = vs.make_sizes(VALUES, start)
+    for device, name in (("Msink", "stage_ua"), ("Mfollower", "follower_w"), ("Mshunt", "shunt_w"),
+                         ("Mcasc_sink", "casc_ua")):
+        count, total = vs.fingers(VALUES[name])
+        assert (sizes[device]["w_um"], sizes[device]["ng"]) == (total, count)
+    assert sizes["Rdrain"]["l_um"] == 150.0
+    assert sizes["Rcasc_drain"]["l_um"] == 45.0
+    assert sizes["Rconvert_trim"]["l_um"] == 27.3
+
+
+def test_nothing_else_changes(start):
+    before = flat(start)
+    after = flat(vs.make_sizes(VALUES, start))
+    changed = {key for key in before if before[key] != after[key]}
+    expected = {(device, key) for device in ("Msink", "Mfollower", "Mshunt", "Mcasc_sink") for key in ("w_um", "ng")}
+    expected |= {("Rdrain", "l_um"), ("Rcasc_drain", "l_um"), ("Rconvert_trim", "l_um")}
+    assert after.keys() == before.keys()
+    assert changed == expected
+    assert flat(start) == before
+
+
+def test_values_round_trip(start):
+    assert vs.start_values(vs.make_sizes(VALUES, start)) == VALUES
+
+
+def test_start_widths_and_lengths_round_trip(start):
+    sizes = vs.make_sizes(vs.start_values(start), start)
+    assert {key: value for key, value in flat(sizes).items() if key[1] != "ng"} == \
+        {key: value for key, value in flat(start).items() if key[1] != "ng"}
+
+
+def test_start_round_trips(start):
+    assert vs.make_sizes(vs.start_values(start), start) == start
+
+
+# WORST OF EACH ROW
+@pytest.mark.parametrize("loop", list(vbias.LOOPS))
+@pytest.mark.parametrize("order", [(50.0, 48.0), (48.0, 50.0)])
+def test_least_phase_margin(spec, loop, order):
+    first, last = names(spec)[0], names(spec)[-1]
+    table = runs(spec)
+    table[first][0][f"pm_s0_{loop}_deg"] = order[0]
+    table[last][0][f"pm_s7_{loop}_deg"] = order[1]
+    found = worst.reduce(BOUNDS[f"pm_{loop}"], vs.samples(spec, table)["rows"][f"pm_{loop}"])
+    expected = (first, 0) if order[0] < order[1] else (last, 7)
+    assert found.value == min(order)
+    assert (found.where["condition"], found.where["setting"]) == expected
+    assert vs.figures(vs.samples(spec, table))[f"pm_{loop}"] == min(order)
+
+
+@pytest.mark.parametrize("row", ["kick_mv", "kick_lsb"])
+@pytest.mark.parametrize("order", [(0.3, 0.35), (0.35, 0.3)])
+def test_greatest_kick(spec, row, order):
+    unit = row.removeprefix("kick_")
+    first, last = names(spec)[0], names(spec)[-1]
+    table = runs(spec)
+    table[first][1][f"kick_up_{unit}"] = order[0]
+    table[last][1][f"kick_down_{unit}"] = order[1]
+    found = worst.reduce(BOUNDS[row], vs.samples(spec, table)["rows"][row])
+    expected = (first, "up") if order[0] > order[1] else (last, "down")
+    assert found.value == max(order)
+    assert (found.where["condition"], found.where["direction"]) == expected
+
+
+@pytest.mark.parametrize("order", [(180.0, 190.0), (190.0, 180.0)])
+def test_greatest_quiescent(spec, order):
+    first, last = names(spec)[0], names(spec)[-1]
+    table = runs(spec)
+    table[last][0]["iavdd_s0_ua"] = order[0]
+    table[first][0]["iavdd_s7_ua"] = order[1]
+    found = worst.reduce(BOUNDS["quiescent"], vs.samples(spec, table)["rows"]["quiescent"])
+    expected = (last, 0) if order[0] > order[1] else (first, 7)
+    assert found.value == max(order)
+    assert (found.where["condition"], found.where["setting"]) == expected
+
+
+@pytest.mark.parametrize("currents", [(2.0, 1.97, 2.02), (2.0, 2.03, 1.98), (1.98, 2.0, 2.03)])
+def test_full_scale_error_is_largest_magnitude(spec, currents):
+    table = runs(spec)
+    for name, current in zip(names(spec), currents):
+        table[name][0][f"ifs_s{vs.NOMINAL_SETTING}_ma"] = current
+    assert vs.figures(vs.samples(spec, table))["full_scale_err"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("kind, figure", [(0, "pm_s7_replica_deg"), (0, "iavdd_s4_ua"), (0, "ifs_s4_ma"),
+                                          (1, "kick_down_lsb")])
+def test_missing_figure_fails(spec, kind, figure):
+    table = runs(spec)
+    del table[names(spec)[-1]][kind][figure]
+    with pytest.raises(vs.SizeError, match=figure):
+        vs.samples(spec, table)
+
+
+def test_missing_corner_fails(spec):
+    table = runs(spec)
+    del table[names(spec)[1]]
+    with pytest.raises(vs.SizeError):
+        vs.samples(spec, table)
+
+
+@pytest.mark.parametrize("value", [math.nan, "60"])
+def test_garbled_figure_fails(spec, value):
+    table = runs(spec)
+    table[names(spec)[-1]][0]["pm_s4_bandgap_deg"] = value
+    with pytest.raises(worst.WorstError, match="pm_bandgap"):
+        vs.figures(vs.samples(spec, table))
+
+
+def test_garbled_full_scale_fails(spec):
+    table = runs(spec)
+    table[names(spec)[-1]][0][f"ifs_s{vs.NOMINAL_SETTING}_ma"] = math.nan
+    with pytest.raises(vs.SizeError, match="not numbers"):
+        vs.figures(vs.samples(spec, table))
+
+
+def test_failed_point_violates_every_row(spec):
+    failed = vs.figures(None)
+    assert failed.keys() == vs.figures(vs.samples(spec, runs(spec))).keys()
+    for bound in vs.ROWS:
+        assert worst.margin(bound, failed[bound.row]) < 0, bound.row
+    failed["quiescent"] = 0.0
+    assert vs.figures(None)["quiescent"] == vs.FAILED_FIGURES["quiescent"]
+
+
+# LIMITS
+@pytest.mark.parametrize("row, meets, violates", [
+    *((f"pm_{name}", 45.0, 44.99) for name in vbias.LOOPS),
+    ("kick_lsb", 0.1, 0.1001),
+    ("kick_mv", 0.4, 0.4001),
+    ("quiescent", 200.0, 200.01),
+])
+def test_row_limits(row, meets, violates):
+    bound = BOUNDS[row]
+    assert worst.reduce(bound, [worst.Sample(meets, {})]).met
+    assert not worst.reduce(bound, [worst.Sample(violates, {})]).met
+
+
+# WRITING
+def test_cell_part_keeps_the_unit_cell_tables():
+    cell = {"icell": {"sink": {"w_um": 6.95}}, "bias": {"vbias_v": 0.789},
+            "vbias_line": {"r_out_ohm": 440.0, "line_pf": 13.0}, "search": {"variables": {"r_out": 440.0}}}
+    generator = {"vbias": {"Msink": {"w_um": 44.0}}, "vbias_search": {}, "vbias_worst": {},
+                 "vbias_resimulated": {}, "vbias_full_scale": {}}
+    assert vs.cell_part({**cell, **generator}) == cell
+
+
+def test_design_point_survives_write_and_read(spec, start, point, tmp_path):
+    table = runs(spec)
+    table[names(spec)[1]][0]["pm_s7_replica_deg"] = 47.25
+    table[names(spec)[1]][0][f"ifs_s{vs.NOMINAL_SETTING}_ma"] = 1.9871
+    evaluated = vs.samples(spec, table)
+    worsts = {bound.row: worst.reduce(bound, evaluated["rows"][bound.row]) for bound in vs.ROWS}
+    resimulated = {row: {"search": item.value, "resimulated": item.value * 1.0001, "difference": 1e-4,
+                         "agrees": True} for row, item in worsts.items()}
+    sizes = vs.make_sizes(VALUES, start)
+    written = vs.with_sizes(vs.cell_part(point), sizes)
+    written.update(vs.vbias_tables(sizes, VALUES, worsts, resimulated, evaluated))
+
+    path = design.save(written, vs.HEADER, tmp_path / "csdac8.toml")
+    again = design.load(path)
+    assert again == written
+    assert again["vbias"] == sizes
+    assert again["vbias_search"]["variables"] == VALUES
+    assert again["vbias_worst"]["pm_replica"]["value"] == 47.25
+    assert again["vbias_worst"]["pm_replica"]["condition"] == names(spec)[1]
+    assert again["vbias_worst"]["pm_replica"]["setting"] == 7
+    assert again["vbias_full_scale"][names(spec)[1]]["error_pct"] == pytest.approx(-0.645)
+    assert set(again["vbias_full_scale"]) == set(names(spec))
