@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from pacsink import design
+from pacsink import design, ngspice
 from pacsink import startpoint
 
 TEMPLATES = Path(__file__).resolve().parent / "templates" / "benches"
@@ -140,15 +140,7 @@ def render(point, origin="design/csdac8.toml"):
 
 
 def write(point, out, origin="design/csdac8.toml"):
-    decks = render(point, origin)
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    paths = []
-    for name, text in decks.items():
-        path = out / f"{name}.sp"
-        path.write_text(text)
-        paths.append(path)
-    return paths
+    return ngspice.write_decks(render(point, origin), out)
 
 
 def main(argv=None):

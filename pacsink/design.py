@@ -50,6 +50,12 @@ def check(point, origin="design point"):
                 raise DesignError(f"{origin}: icell.{name}.{key} is {value!r}, not a positive number")
 
 
+def rounded(table):
+    """A table of figures with every float cut to 6 significant digits, as the design point keeps them."""
+    return {key: rounded(value) if isinstance(value, dict) else
+            float(f"{value:.6g}") if isinstance(value, float) else value for key, value in table.items()}
+
+
 def _value(value):
     if isinstance(value, bool):
         return "true" if value else "false"

@@ -88,6 +88,18 @@ def render(template, subfolder=None, **values):
     return environment(subfolder).get_template(template).render(**values)
 
 
+def write_decks(decks, out):
+    """Each deck as NAME.sp in out; the paths written."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name, text in decks.items():
+        path = out / f"{name}.sp"
+        path.write_text(text)
+        paths.append(path)
+    return paths
+
+
 def binary():
     path = shutil.which("ngspice")
     if not path:

@@ -135,14 +135,6 @@ def _fresh(job, root, kit):
 
 
 # REPORT
-def _round(value):
-    return float(f"{value:.6g}") if isinstance(value, float) else value
-
-
-def _rounded(table):
-    return {key: _rounded(value) if isinstance(value, dict) else _round(value) for key, value in table.items()}
-
-
 def worst_table(worsts, evaluator):
     about = {row.bound.row: row.about for row in evaluator.rows}
     table = {}
@@ -190,9 +182,9 @@ def design_point(evaluated, values, worsts, resimulated, evaluator, base):
         },
         "vbias_line": {"r_out_ohm": point["vbias_line"]["r_out_ohm"], "line_pf": round(line, 4)},
         "search": {"variables": values},
-        "worst": _rounded(worst_table(worsts, evaluator)),
-        "resimulated": _rounded(resimulated),
-        "reported": _rounded(reported(evaluated, evaluator)),
+        "worst": design.rounded(worst_table(worsts, evaluator)),
+        "resimulated": design.rounded(resimulated),
+        "reported": design.rounded(reported(evaluated, evaluator)),
     }
 
 

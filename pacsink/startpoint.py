@@ -128,7 +128,7 @@ def _row(rows, name, key, path):
 def _extreme(corner, path):
     """The one library extreme of a corner's resistors, capacitors and bipolars."""
     found = {corner.get(key, "typ") for key in ("res", "cap", "hbt")}
-    if len(found) != 1 or not found <= {"typ", "bcs", "wcs"}:
+    if len(found) != 1 or not found <= set(kits.EXTREMES):
         raise StartpointError(f"{path}: corner {corner.get('name')!r} mixes res, cap and hbt extremes {sorted(found)}")
     return found.pop()
 

@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 from pacsink import design
@@ -146,15 +145,9 @@ def render_decks(point, own=None, **lines):
 
 def render(point, out_dir, **lines):
     """Write the sign-off decks, without models or cells, into out_dir."""
-    decks = render_decks(point, **lines)
-    out = Path(out_dir)
-    out.mkdir(parents=True, exist_ok=True)
-    paths = []
-    for name, text in decks.items():
-        path = out / f"{name}.sp"
-        path.write_text(text)
-        paths.append(path)
-    return paths
+    from pacsink import ngspice
+
+    return ngspice.write_decks(render_decks(point, **lines), out_dir)
 
 
 # RUN OUTPUT
@@ -467,25 +460,25 @@ def print_figures(figures, out=sys.stdout):
 
 
 # OWN RUNS
-def corners(path=LIMITS_FILE):
-    table = tomllib.loads(Path(path).read_text())
-    return {corner["name"]: corner for corner in table["corner"]}
+def own_setup(kit, condition, cells):
+    """What a deck for our own runs adds: the kit's models at a corner, its temperature and supplies, the cells."""
+    return {
+        "libraries": kit.block_lines(condition.process, condition.extreme),
+        "temp": condition.temp,
+        "vdd": condition.avdd,
+        "dvdd": condition.dvdd,
+        "cells": [str(Path(path).resolve()) for path in cells],
+    }
 
 
 def own_decks(point, corner, cell, **lines):
     """Decks with the kit's models, the corner's temperature and supplies, and both cells."""
     from pacsink import kit as kits
+    from pacsink import startpoint
 
     pdk = kits.open_kit()
-    condition = corners()[corner]
-    own = {
-        "libraries": pdk.block_lines(condition["process"], condition.get("res", "typ")),
-        "temp": condition["temp"],
-        "vdd": condition["vdd"],
-        "dvdd": condition["params"]["dvdd"],
-        "cells": [str(NETLISTS / "icell.spice"), str(Path(cell).resolve())],
-    }
-    return pdk, render_decks(point, own=own, **lines)
+    condition = startpoint.corner(startpoint.read_specification(LIMITS_FILE), corner)
+    return pdk, render_decks(point, own=own_setup(pdk, condition, [NETLISTS / "icell.spice", cell]), **lines)
 
 
 def run_own(point, corner, cell, work, names=BENCHES, workers=2):

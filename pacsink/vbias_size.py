@@ -149,11 +149,7 @@ def loop_job(kit, point, corner, cells, settings=LOOP_SETTINGS):
 
 
 def kick_job(kit, point, corner, netlist):
-    own = {
-        "libraries": kit.block_lines(corner.process, corner.extreme),
-        "temp": corner.temp, "vdd": corner.avdd, "dvdd": corner.dvdd,
-        "cells": [str((netlist.parent / "icell.spice").resolve()), str(netlist.resolve())],
-    }
+    own = vbias_benches.own_setup(kit, corner, [netlist.parent / "icell.spice", netlist])
     deck = vbias_benches.render_decks(point, own=own)["vbias_kick"]
     return ngspice.Job(name=f"kick_{corner.name}", deck=deck,
                        post=lambda folder, _: vbias_benches.POSTS["vbias_kick"](folder), post_name="vbias_kick")
@@ -326,25 +322,31 @@ def loop_report(args, log=print):
 
 # RE-SIMULATION
 def resimulate(evaluator, point, worsts, root):
-    """Every worst case run again from a fresh render in a fresh folder, without the cache."""
+    """Every worst case run again from a fresh render in a fresh folder, without the cache. Worst cases
+    that come from the same deck share its one fresh run."""
     root = Path(root)
     if root.exists():
         shutil.rmtree(root)
     corners = {corner.name: corner for corner in evaluator.spec.corners}
     netlist, probe_cells = evaluator.netlists(point)
+    fresh_runs = {}
+
+    def fresh_run(job):
+        if job.name not in fresh_runs:
+            fresh_runs[job.name] = ngspice.run_job(job, root / job.name, evaluator.kit).result
+        return fresh_runs[job.name]
+
     entries, failed = {}, []
     for name, item in worsts.items():
         corner = corners[item.where["condition"]]
         if item.where["bench"] == "loop":
-            job = loop_job(evaluator.kit, point, corner, probe_cells)
-            run = ngspice.run_job(job, root / f"{name}_{job.name}", evaluator.kit).result
+            run = fresh_run(loop_job(evaluator.kit, point, corner, probe_cells))
             if name == "quiescent":
                 fresh = run[f"iavdd_s{item.where['setting']}_ua"]
             else:
                 fresh = run[f"pm_s{item.where['setting']}_{name.removeprefix('pm_')}_deg"]
         else:
-            job = kick_job(evaluator.kit, point, corner, netlist)
-            run = ngspice.run_job(job, root / f"{name}_{job.name}", evaluator.kit).result
+            run = fresh_run(kick_job(evaluator.kit, point, corner, netlist))
             fresh = run[f"kick_{item.where['direction']}_{name.removeprefix('kick_')}"]
         difference = abs(fresh - item.value) / max(abs(item.value), 1e-12)
         entries[name] = {"search": item.value, "resimulated": fresh, "difference": difference,
@@ -357,14 +359,6 @@ def resimulate(evaluator, point, worsts, root):
 
 
 # WRITING
-def _round(value):
-    return float(f"{value:.6g}") if isinstance(value, float) else value
-
-
-def _rounded(table):
-    return {key: _rounded(value) if isinstance(value, dict) else _round(value) for key, value in table.items()}
-
-
 def full_scale_table(evaluated):
     table = {}
     for sample in evaluated["full_scale"]:
@@ -382,9 +376,9 @@ def vbias_tables(sizes, values, worsts, resimulated, evaluated):
     return {
         "vbias": sizes,
         "vbias_search": {"variables": values},
-        "vbias_worst": _rounded(rows),
-        "vbias_resimulated": _rounded(resimulated),
-        "vbias_full_scale": _rounded(full_scale_table(evaluated)),
+        "vbias_worst": design.rounded(rows),
+        "vbias_resimulated": design.rounded(resimulated),
+        "vbias_full_scale": design.rounded(full_scale_table(evaluated)),
     }
 
 

@@ -97,8 +97,8 @@ def test_own_decks_carry_models_and_cells(tmp_path):
     cell.write_text(STAND_IN)
     _, decks = vb.own_decks(point(), "ss_hot", cell)
     deck = decks["vbias_fullscale"]
-    assert ".lib cornerMOShv.lib mos_ss" in deck and ".temp 125" in deck
-    assert ".param vdd=2.97 dvdd=1.08" in deck and f".include {cell}" in deck
+    assert ".lib cornerMOShv.lib mos_ss" in deck and ".lib cornerRES.lib res_wcs" in deck and ".temp 125.0\n" in deck
+    assert ".param vdd=2.97 dvdd=1.08" in deck and f".include {cell.resolve()}" in deck
 
 
 @pytest.mark.parametrize("bias, message", [
