@@ -18,7 +18,7 @@ base_python = $(if $(filter /%,$(firstword $(base_found))),$(base_found),$(error
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all install design startpoint size size-record netlists layouts benches signoff test lock pending clean
+.PHONY: all install design startpoint size size-record loop-report netlists layouts benches signoff test lock pending clean
 
 all: signoff
 
@@ -51,6 +51,10 @@ size-record: $(STAMP)
 	$(PY) -m pacsink.vbias_size --values design/csdac8.toml --cell build/design/csdac8.toml \
 		--out build/design/csdac8.toml --infeasible-out build/vbias_size/record_infeasible.toml \
 		--build build/vbias_size/record
+
+# phase margins of the committed Vbias generator at every setting and condition, no search
+loop-report: $(STAMP)
+	$(PY) -m pacsink.vbias_size --loop-report runs/vbias_loop.md
 
 netlists: $(STAMP)
 	$(PY) -m pacsink.netlist

@@ -19,7 +19,7 @@ Findings of the first review
      - Code 0 to 255 at tt. Each sink returns its channel charge to vbias when its drain rises from 0 V, far more than its overlap charge, and the whole matrix kicks vbias by over 100 mV.
      - high
      - A cancelling hv NMOS in every cell (gate on vbias, source and drain on the inverted enable), a vbias driver of 1 kOhm or less, vcasc decoupled and driven.
-     - The start point's one-cell kick transient, with its figures in ``checks.r1_*`` of the start point: 3.044 fC per 6.8/1.5 um sink at tt without cancellation, and within 0.13 fC of zero with it at all three corners. ``test_kick_charge.py`` compares the 3.044 fC with a DC integration of the sink's gate capacitance (3.044 fC). The kick 2 ns after the edge is at most 2.5 mV, but the peak within the first 0.3 ns (up to 42 mV at turn-off) exceeds the 10 mV budget and stands as ``pacsink:budget:kick_peak``. The sizing search's one-cell transient (``pacsink size``) runs 0 to 255 and 255 to 0 at every locked corner with each cell's share of a driver of output resistance r_out, and holds the vbias error 35 ns after the edge, referred to the output, at 0.1 LSB. At the design point of the sizing search (r_out 440 Ohm) that error is 0.096 LSB, and the kick peaks at 46.7 mV with the cancelling device and at 82.4 mV without it (both ff_cold, 0 to 255). Without the cancelling device the slowest 0 to 255 step takes 42.6 ns (ff_cold), against 37.7 ns (ss_hot) with it. ``test_sizing.py`` compares the raw kick of this deck at tt with the start point's kick bench (71.0 against 72.3 mV on, 59.0 against 58.9 mV off). The settling row on 0 to 255 is ``csdac8:spec:settling``.
+     - The start point's one-cell kick transient, with its figures in ``checks.r1_*`` of the start point: 3.044 fC per 6.8/1.5 um sink at tt without cancellation, and within 0.13 fC of zero with it at all three corners. ``test_kick_charge.py`` compares the 3.044 fC with a DC integration of the sink's gate capacitance (3.044 fC). The kick 2 ns after the edge is at most 2.5 mV, but the peak within the first 0.3 ns (up to 42 mV at turn-off) exceeds the 10 mV budget and stands as ``pacsink:budget:kick_peak``. The sizing search's one-cell transient (``pacsink size``) runs 0 to 255 and 255 to 0 at every locked corner with each cell's share of a driver of output resistance r_out, and holds the vbias error 35 ns after the edge, referred to the output, at 0.1 LSB. At the design point of the sizing search (r_out 440 Ohm) that error is 0.096 LSB, and the kick peaks at 46.7 mV with the cancelling device and at 82.4 mV without it (both ff_cold, 0 to 255). Without the cancelling device the slowest 0 to 255 step takes 42.6 ns (ff_cold), against 37.7 ns (ss_hot) with it. ``test_sizing.py`` compares the raw kick of this deck at tt with the start point's kick bench (71.0 against 72.3 mV on, 59.0 against 58.9 mV off). The settling row on 0 to 255 is ``csdac8:spec:settling``. The Vbias generator's own kick rows run the same step on the extracted generator with one extracted cell and 254 current-controlled copies of its gate currents: 0.26 to 7.9 mV up and 0.60 to 82 mV down 35 ns after the edge, against 0.4 mV, where the sizing search's schematic runs give 0.14 mV at worst. The cause on the extracted cell is not found yet, and the rows stand on the pending list.
    * - R2
      - Code 255 to 0 at tt. The cascode conducts below threshold while it charges its own source, so the output tail falls as 1/t and misses 0.5 LSB at 40 ns.
      - high
@@ -29,7 +29,7 @@ Findings of the first review
      - ss, DVDD 1.08 V. The DVDD-gated switch holds the sink's drain near 0.2 to 0.4 V, so a sink of the first size runs in triode and follows DVDD.
      - high
      - The sink is sized for a drain at least 50 mV above its knee at ss, DVDD 1.08 V, -40 and 125 C. The replica is the same cell on the same DVDD. New binding row supply_dvdd. The switch is in the mismatch budget.
-     - The start point's headroom check (``checks.r3_*``: 64.8 mV at -40 C and 53.2 mV at 125 C) and the icell row ``icell_margin`` at every corner and at -40, 27 and 125 C. supply_dvdd waits for the channel (``csdac8:spec:supply_dvdd``).
+     - The start point's headroom check (``checks.r3_*``: 64.8 mV at -40 C and 53.2 mV at 125 C) and the icell row ``icell_margin`` at every corner and at -40, 27 and 125 C. The Vbias generator's replicas are unit cells on DVDD, and its row ``vbias_supply_dvdd`` moves the full scale by at most 0.058% over DVDD 1.08 to 1.32 V on the extracted cell (ff_cold, -40 C, ``signoff run signoff/csdac8.toml`` on the commit that records the saturated state). supply_dvdd waits for the channel (``csdac8:spec:supply_dvdd``).
    * - R4
      - Static code sweep into 1 kOhm. Each on cell loses current as the output falls, which bows the endpoint INL by R_L N^2 / (4 R_cell).
      - high
@@ -64,7 +64,7 @@ Findings of the first review
      - full_scale at the locked corners. The rppd spread with temperature alone spans more than the row allows.
      - medium
      - Arithmetic corrected. full_scale is expected to end out of reach after three attempts, and full_scale_trimmed is the constraint.
-     - ``csdac8:spec:full_scale`` and ``csdac8:spec:full_scale_trimmed`` wait for the channel and the Vbias generator.
+     - ``test_full_scale_arithmetic.py`` measures the kit's rppd at the locked corners' resistor extremes and temperatures: 4675 to 5828 Ohm, a ratio of 1.2466 against the row's 1.2222 (1.2157 from the process alone at 27 C), which corrects the review's 4645 and 5834 Ohm and keeps its conclusion. The record "Full scale at one fixed setting, attempt 1" gives the Vbias generator's full scale at every locked corner, supply and temperature on the extracted cell. The Vbias generator's own row ``vbias_trimmed`` holds the best of the 8 settings at each corner. ``csdac8:spec:full_scale`` and ``csdac8:spec:full_scale_trimmed`` wait for the channel.
    * - R11
      - Up-carry 239 to 240. Each row-encoder output drives two rows, so a late edge briefly drops the lower row's cells.
      - medium
@@ -94,7 +94,7 @@ The second review of the plan came after the first drawn cell and worked with it
      - Quiescent at ff_cold, setting 7, 3.63 V. A follower sized for the hot corner and three replica instances already spend 193 uA of the 200 uA before the rest of the generator.
      - high
      - A quiescent table of every AVDD branch before sizing, and an output stage with a small standing current or a bias that does not follow rppd.
-     - The sizing search holds an estimate of the replicas and a follower, scaled by 1.25 for an rppd bias at res_bcs and -40 C, at 200 uA, and its design point spends 138 uA on them with a driver of 440 Ohm. The table itself comes with the Vbias generator (``pacsink:cell:vbias``).
+     - The sizing search holds an estimate of the replicas and a follower, scaled by 1.25 for an rppd bias at res_bcs and -40 C, at 200 uA, and its design point spends 138 uA on them with a driver of 440 Ohm. The generator's own AVDD current at code 0, largest over the 8 settings, is 106.8 to 130.9 uA on the extracted cell over the locked corners, AVDD 2.97 to 3.63 V and -40 to 125 C (row ``vbias_quiescent``, same run), except where the operating point lands in the bandgap's saturated state (682.8 uA at tt, -40 C, 3.63 V). The table by branch is not drawn up yet.
    * - R14
      - vbias_out_quarter with an npn13G2 output device moves settling by about 0.2 ns, so the fault cannot fail the settling row.
      - medium
@@ -134,7 +134,7 @@ The second review read the plan and the specification without simulating. We ran
      - No bench tests start-up or loop stability. A start-up device too weak at ss and -40 C still lets every DC bench find the live state, and a replica loop that rings at setting 0 or 7 still has a valid operating point.
      - high
      - The Vbias generator gets a transient bench that ramps the supplies from zero at all 8 settings, every process corner and -40, 27 and 125 C. The code 255 current must reach its DC value and stay there without ringing.
-     - Not built yet. The rule is written into the generator's requirements below, and the bench stands as ``pacsink:bench:vbias_startup``.
+     - The ``vbias_startup`` bench ramps AVDD from 0 V in 1 us and in 1 ms at setting 4, at every corner and -40, 27 and 125 C, and the 1 us ramp a second time to 3.63 V. Its rows ``vbias_startup_1us`` and ``vbias_startup_1ms`` time the full scale into 0.1% of its DC value, and ``vbias_setting_up`` and ``vbias_setting_down`` a change from setting 0 to 7 and back. The 1 us ramp to 3.63 V found a saturated second state of the bandgap at -40 C (the Vbias generator's design note, section Start-up), which stands on the pending list with the rows it fails. The loop report of the sizing tool (``runs/vbias_loop.md``) gives the phase margin of the four loops at all 8 settings, 3 corners and -40, 27 and 125 C on the schematic. The other 7 settings are not ramped yet (``pacsink:bench:vbias_startup``).
    * - S2
      - Only the trim and quiescent benches change the setting, so linearity, settling, supply and compliance run at setting 4. At ss_hot that is 1.78 mA, while the trimmed part runs at setting 6 or 7 and 1.96 to 2.05 mA, with less headroom.
      - medium

@@ -97,3 +97,12 @@ def save(point, header, path=DESIGN_FILE):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text)
     return path
+
+
+def relative(path):
+    """A path as the project names it, from its root, where it lies inside the project."""
+    path = Path(path).resolve()
+    try:
+        return path.relative_to(ROOT).as_posix()
+    except ValueError:
+        return str(path)

@@ -27,6 +27,13 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 # A failed step of the operating-point homotopy hands over to the next method; only the last one's
 # failure voids the run, and ngspice reports that with a line that ERROR_LINES catches.
 HANDOVER_LINES = re.compile(r"^\s*Warning: (Dynamic|True) gmin stepping failed\s*$")
+# ngspice's last method is a pseudo-transient, 10 us long by default, which stops long before the
+# Vbias generator's slowest node (rep behind the replica filter, some 30 us) has settled, and then
+# returns a point that breaks Kirchhoff's law at that node by millivolts. A deck that runs it for
+# 2 ms with this control line gets a settled point, and for such a deck the hand-over from source
+# stepping to it is no error.
+SETTLED_TRANSIENT_OP = "optran 1 1 1 1u 2m 0"
+SOURCE_HANDOVER = re.compile(r"^\s*Warning: source stepping failed\s*$")
 
 
 class SimulationError(Exception):
@@ -121,9 +128,11 @@ def parse(text, origin="ngspice"):
     return figures
 
 
-def errors(text):
+def errors(text, deck=""):
+    settled = any(line.strip() == SETTLED_TRANSIENT_OP for line in deck.splitlines())
     return [line.strip() for line in text.splitlines()
-            if ERROR_LINES.search(line) and not FIGURE_LINE.match(line) and not HANDOVER_LINES.match(line)]
+            if ERROR_LINES.search(line) and not FIGURE_LINE.match(line) and not HANDOVER_LINES.match(line)
+            and not (settled and SOURCE_HANDOVER.match(line))]
 
 
 def run(deck, folder, kit, figures=(), timeout=TIMEOUT_S):
@@ -156,7 +165,7 @@ def run(deck, folder, kit, figures=(), timeout=TIMEOUT_S):
     if process.returncode != 0:
         tail = (process.stderr.strip() or process.stdout.strip()).splitlines()[-5:]
         raise SimulationError(f"{folder}: ngspice exited with {process.returncode}: " + " | ".join(tail))
-    found = errors(process.stdout) + errors(process.stderr)
+    found = errors(process.stdout, deck) + errors(process.stderr, deck)
     if found:
         raise SimulationError(f"{folder}: ngspice reported: " + " | ".join(found[:5]))
 

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from pacsink import design
+from pacsink import design, ngspice
 
 TEMPLATES = Path(__file__).resolve().parent / "templates" / "benches"
 BUILD = design.ROOT / "build" / "benches"
@@ -44,7 +44,13 @@ TEMPERATURE_SHIFT_MIN_V = 0.01
 # start-up and setting change
 SETTLE_BAND = 1e-3
 RUNNING_SHARE = 0.5  # a DC full scale below half the nominal one is no running generator
-RAMPS = ({"name": "1us", "time": 1e-6, "step": 10e-9}, {"name": "1ms", "time": 1e-3, "step": 100e-9})
+# Each ramp ends at the run's own AVDD, and the 1 us ramp once more at the highest AVDD of the
+# specification, where the bandgap once held a second state (npn saturated, vbg near AVDD) at -40 C.
+# The 1 us row takes the later of its two ramps.
+RAMPS = ({"name": "1us", "time": 1e-6, "step": 10e-9, "high": False},
+         {"name": "1us_high", "time": 1e-6, "step": 10e-9, "high": True},
+         {"name": "1ms", "time": 1e-3, "step": 100e-9, "high": False})
+FOLDED_RAMPS = {"1us": ("1us", "1us_high")}
 STARTUP_WINDOW_S = 150e-6  # past the end of the ramp, beyond the 100 us row
 CHANGE = {"low": 0, "high": 7, "up": 5e-6, "down": 55e-6, "stop": 105e-6, "edge": 1e-9, "step": 10e-9}
 
@@ -102,6 +108,7 @@ def context(point, line_vbias_pf=LINE_VBIAS_PF, line_vcasc_pf=LINE_VCASC_PF, own
     return {
         "fmt": number,
         "own": own,
+        "optran": ngspice.SETTLED_TRANSIENT_OP,
         "nodeset": {"vbias": bias["vbias_v"], "vcasc": bias["vcasc_v"], "vbg": BANDGAP_V},
         "model": {
             "copies": CELLS - 1,
@@ -406,12 +413,20 @@ def post_startup(folder):
         if setting not in dc:
             raise FigureError(f"{path.name}: no DC full scale at setting {setting}")
 
+    high = rows_of(read_table(path), "dc_high", 2, path.name)
+    if len(high) != 1 or match(high[0][0], SETTINGS, "setting") != NOMINAL_SETTING:
+        raise FigureError(f"{path.name}: no single DC full scale at the highest AVDD and setting {NOMINAL_SETTING}")
+    dc_high = running(high[0][1], "the highest AVDD")
+
     figures = {}
     for ramp in RAMPS:
         times, currents = read_columns(Path(folder) / names[ramp["name"]], "icell")
         end = ramp["time"] + STARTUP_WINDOW_S
-        seconds = settle_time(times, currents, dc[NOMINAL_SETTING], ramp["time"], 0.0, end)
+        target = dc_high if ramp["high"] else dc[NOMINAL_SETTING]
+        seconds = settle_time(times, currents, target, ramp["time"], 0.0, end)
         figures[f"tstart_{ramp['name']}_us"] = seconds * 1e6
+    for row, ramps in FOLDED_RAMPS.items():
+        figures[f"tstart_{row}_us"] = max(figures[f"tstart_{name}_us"] for name in ramps)
     times, currents = read_columns(Path(folder) / names["change"], "icell")
     up = settle_time(times, currents, dc[CHANGE["high"]], CHANGE["up"], CHANGE["up"], CHANGE["down"])
     down = settle_time(times, currents, dc[CHANGE["low"]], CHANGE["down"], CHANGE["down"], CHANGE["stop"])

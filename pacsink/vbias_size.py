@@ -141,6 +141,7 @@ def loop_job(kit, point, corner, cells, settings=LOOP_SETTINGS):
         libraries=kit.block_lines(corner.process, corner.extreme), temp=corner.temp, cells=cells,
         probe_ports=vbias.probe_ports(), loops=vbias.LOOPS, vbias=point["bias"]["vbias_v"],
         vcasc=point["bias"]["vcasc_v"], vbg=vbias_benches.BANDGAP_V, cells_on=vbias_benches.CELLS,
+        optran=ngspice.SETTLED_TRANSIENT_OP,
         line_vbias_f=LINE_VBIAS_F, line_vcasc_f=LINE_VCASC_F, load_ohm=vbias_benches.CELLS * vbias_benches.LOAD_OHM,
         avdd=corner.avdd, dvdd=corner.dvdd, settings=settings, **AC)
     figures = [f"pm_s{s}_{name}_deg" for s in settings for name in vbias.LOOPS]
@@ -164,6 +165,7 @@ class Evaluator:
         self.log = log
         self.cache = ngspice.Cache(self.build / "cache")
         self.count = 0
+        self.failed_runs = []
 
     def netlists(self, point):
         """The point's icell and vbias netlists, in a folder named by their text, so that a deck that
@@ -215,6 +217,7 @@ class Evaluator:
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
             done = list(pool.map(one, jobs))
         self.count += sum(not job.cached for job in done if job.name not in failed)
+        self.failed_runs += sorted(failed)
         for name, error in failed.items():
             self.log(f"vbias_size: {name} failed and counts as violating every row: {error.splitlines()[0][:200]}")
         results = {job.name: job.result for job in done}
@@ -305,19 +308,35 @@ def loop_report(args, log=print):
                                                               evaluator.workers, evaluator.cache)}
     lines = ["# Loop phase margins of the Vbias generator", "",
              f"Made by `python -m pacsink.vbias_size --loop-report {args.loop_report}` from the design point "
-             f"{args.cell}. Tian's method on the probe copy of the netlist, the matrix at code 255 on the line, "
+             f"{design.relative(args.cell)}. Tian's method on the probe copy of the netlist, the matrix at code 255 on the line, "
              "each corner with its own AVDD and DVDD. Least phase margin over the 8 settings, in degrees, "
              "and the full scale at setting 4.", "",
              "| condition | " + " | ".join(vbias.LOOPS) + " | full scale at setting 4 (mA) |",
              "|---|" + "---|" * (len(vbias.LOOPS) + 1)]
-    for condition in conditions:
-        run = done[f"report_{condition.name}"]
-        margins = [min(run[f"pm_s{setting}_{name}_deg"] for setting in range(8)) for name in vbias.LOOPS]
-        lines.append(f"| {condition.name} | " + " | ".join(f"{value:.1f}" for value in margins)
-                     + f" | {run[f'ifs_s{NOMINAL_SETTING}_ma']:.4f} |")
+    rows = least_margins({condition.name: done[f"report_{condition.name}"] for condition in conditions})
+    for name, (margins, full_scale) in rows.items():
+        lines.append(f"| {name} | " + " | ".join(f"{margins[loop]:.1f}" for loop in vbias.LOOPS)
+                     + f" | {full_scale:.4f} |")
     Path(args.loop_report).parent.mkdir(parents=True, exist_ok=True)
     Path(args.loop_report).write_text("\n".join(lines) + "\n")
-    return min(min(run[f"pm_s{s}_{name}_deg"] for s in range(8) for name in vbias.LOOPS) for run in done.values())
+    return min(min(margins.values()) for margins, _ in rows.values())
+
+
+def least_margins(runs, settings=range(8)):
+    """For each condition, the least phase margin of every loop over the settings and the full scale
+    at the nominal setting."""
+    rows = {}
+    for condition, run in runs.items():
+        try:
+            margins = {loop: min(run[f"pm_s{setting}_{loop}_deg"] for setting in settings) for loop in vbias.LOOPS}
+            full_scale = run[f"ifs_s{NOMINAL_SETTING}_ma"]
+        except KeyError as missing:
+            raise ValueError(f"{condition}: no figure {missing}") from None
+        values = [*margins.values(), full_scale]
+        if not all(isinstance(value, float) and math.isfinite(value) for value in values):
+            raise ValueError(f"{condition}: a phase margin or the full scale is not a number")
+        rows[condition] = (margins, full_scale)
+    return rows
 
 
 # RE-SIMULATION
@@ -430,6 +449,9 @@ def record(command, result, point, worsts, evaluator, elapsed, path):
         lines += [f"NSGA-II with seed {result.seed} evaluated {len(result.evaluations)} points. "
                   + (f"The first feasible point was evaluation {result.first_feasible}, and the front holds "
                      f"{len(result.front)} points." if result.feasible else "None met every row."), ""]
+    if evaluator.failed_runs:
+        lines += [f"{len(evaluator.failed_runs)} runs failed, and each counted as violating every row of its point: "
+                  + ", ".join(evaluator.failed_runs) + ".", ""]
     lines += ["| variable | value |", "|---|---|"]
     lines += [f"| {name} | {value:g} |" for name, value in point["vbias_search"]["variables"].items()]
     lines += ["", "| row | worst | limit | margin | where | met | re-simulated |", "|---|---|---|---|---|---|---|"]

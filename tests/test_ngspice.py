@@ -47,6 +47,17 @@ def test_failed_operating_point_is_an_error():
     assert ngspice.errors("doAnalyses: iteration limit reached\nop simulation(s) aborted\n")
 
 
+def test_source_stepping_hands_over_only_to_a_settled_transient_op():
+    text = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    deck = f"* deck\n.control\n{ngspice.SETTLED_TRANSIENT_OP}\nop\n.endc\n"
+    assert ngspice.errors(text, deck) == []
+    # the default pseudo-transient of 10 us, or a shorter one, is no settled point
+    assert ngspice.errors(text, "* deck\n.control\nop\n.endc\n")
+    assert ngspice.errors(text, deck.replace(" 2m ", " 10u "))
+    # a transient op that fails is an error whatever the deck says
+    assert ngspice.errors("Warning: source stepping failed\nError: Transient op failed, timestep too small\n", deck)
+
+
 def test_deck_error_fails(kit, tmp_path):
     deck = DECK.format(extra="").replace("R1 a 0 1k", "X1 a 0 no_such_cell")
     with pytest.raises(ngspice.SimulationError, match="unknown subckt|exited"):

@@ -314,12 +314,18 @@ def test_a_run_that_never_settles_fails():
         vb.settle_time(times, [0.0] * len(times), 0.0, 0.0, 0.0, 500e-6)
 
 
-def startup_files(folder, dead=False):
+def startup_files(folder, dead=False, taus=None, high_share=1.01, table=None):
+    """Start-up output of a generator whose ramps settle exponentially, by default with 2 us each;
+    taus gives a time constant by ramp name, and the highest AVDD gives high_share of the full scale."""
     cell = TARGET_CELL_A
-    write(folder / "vbias_startup.txt", [f"dc 4 {cell * (1e-3 if dead else 1)}", f"dc 0 {cell * 0.8}", f"dc 7 {cell * 1.15}"])
+    taus = taus or {}
+    lines = [f"dc 4 {cell * (1e-3 if dead else 1)}", f"dc_high 4 {cell * high_share}",
+             f"dc 0 {cell * 0.8}", f"dc 7 {cell * 1.15}"]
+    write(folder / "vbias_startup.txt", lines if table is None else table)
     for ramp in vb.RAMPS:
         stop = ramp["time"] + vb.STARTUP_WINDOW_S
-        times, values = exponential(0.0, cell, ramp["time"], 2e-6, stop, 0.5e-6)
+        final = cell * (high_share if ramp["high"] else 1)
+        times, values = exponential(0.0, final, ramp["time"], taus.get(ramp["name"], 2e-6), stop, 0.5e-6)
         wrdata(folder / f"vbias_startup_{ramp['name']}.txt", "icell", zip(times, values))
     times, values = exponential(cell * 0.8, cell * 1.15, 5e-6, 0.5e-6, 55e-6 - 1e-8, 1e-8)
     times2, values2 = exponential(cell * 1.15, cell * 0.8, 0.0, 0.4e-6, 50e-6, 1e-8)
@@ -334,6 +340,38 @@ def test_startup_post(tmp_path):
     assert figures["tstart_1ms_us"] == pytest.approx(2 * math.log(1000), rel=0.02)
     assert figures["tset_up_us"] == pytest.approx(0.5 * math.log(0.35 / 1.15 / 1e-3), rel=0.01)
     assert figures["tset_down_us"] == pytest.approx(0.4 * math.log(0.35 / 0.8 / 1e-3), rel=0.01)
+
+
+@pytest.mark.parametrize("own, high", [(2e-6, 5e-6), (5e-6, 2e-6)])
+def test_startup_1us_row_takes_the_later_ramp_either_way(own, high, tmp_path):
+    startup_files(tmp_path, taus={"1us": own, "1us_high": high})
+    figures = vb.post_startup(tmp_path)
+    assert figures["tstart_1us_us"] == pytest.approx(5 * math.log(1000), rel=0.02)
+    assert figures["tstart_1us_high_us"] == pytest.approx(high * 1e6 * math.log(1000), rel=0.02)
+    assert figures["tstart_1ms_us"] == pytest.approx(2 * math.log(1000), rel=0.02)
+
+
+def test_high_ramp_is_judged_against_the_high_supply_value(tmp_path):
+    # settling to the value of the run's own AVDD, 1% away, never enters the 0.1% band of the high one
+    startup_files(tmp_path)
+    lines = (tmp_path / "vbias_startup.txt").read_text().replace(f"dc_high 4 {TARGET_CELL_A * 1.01}",
+                                                                  f"dc_high 4 {TARGET_CELL_A * 1.03}")
+    (tmp_path / "vbias_startup.txt").write_text(lines)
+    with pytest.raises(vb.FigureError, match="never settles"):
+        vb.post_startup(tmp_path)
+
+
+@pytest.mark.parametrize("table", [
+    ["dc 4 8e-6", "dc 0 6e-6", "dc 7 9e-6"],
+    ["dc 4 8e-6", "dc_high 3 8e-6", "dc 0 6e-6", "dc 7 9e-6"],
+    ["dc 4 8e-6", "dc_high 4 8e-6", "dc_high 4 8e-6", "dc 0 6e-6", "dc 7 9e-6"],
+    ["dc 4 8e-6", "dc_high 4 8e-9", "dc 0 6e-6", "dc 7 9e-6"],
+    ["dc 4 8e-6", "dc_high 4 x", "dc 0 6e-6", "dc 7 9e-6"],
+])
+def test_startup_without_one_live_high_supply_value_fails(table, tmp_path):
+    startup_files(tmp_path, table=table)
+    with pytest.raises(vb.FigureError):
+        vb.post_startup(tmp_path)
 
 
 def test_startup_of_a_dead_generator_fails(tmp_path):

@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import pytest
 
@@ -237,3 +238,46 @@ def test_design_point_survives_write_and_read(spec, start, point, tmp_path):
     assert again["vbias_worst"]["pm_replica"]["setting"] == 7
     assert again["vbias_full_scale"][names(spec)[1]]["error_pct"] == pytest.approx(-0.645)
     assert set(again["vbias_full_scale"]) == set(names(spec))
+
+
+# RECORD
+def record_of(failed_runs):
+    evaluator = SimpleNamespace(workers=2, count=4, failed_runs=failed_runs)
+    point = {"vbias_search": {"variables": {"stage_ua": 48.0}}, "vbias_resimulated": {},
+             "vbias_full_scale": {"tt": {"ifs_ma": 1.96, "error_pct": -1.9}}}
+    return vs.record("python -m pacsink.vbias_size", None, point, {}, evaluator, 10.0, "design/csdac8.toml")
+
+
+def test_record_names_the_failed_runs():
+    text = record_of(["p3_kick_ff_cold", "p7_loop_tt"])
+    assert "2 runs failed, and each counted as violating every row of its point: p3_kick_ff_cold, p7_loop_tt." in text
+    assert "failed" not in record_of([])
+
+
+# LOOP REPORT
+def report_run(margin_of, full_scale=2.0):
+    run = {f"pm_s{setting}_{loop}_deg": margin_of(setting, loop) for setting in range(8) for loop in vbias.LOOPS}
+    run[f"ifs_s{vs.NOMINAL_SETTING}_ma"] = full_scale
+    return run
+
+
+@pytest.mark.parametrize("low_setting", [0, 7])
+def test_loop_report_takes_the_least_margin_over_the_settings(low_setting):
+    run = report_run(lambda setting, loop: 44.0 if setting == low_setting and loop == "replica" else 60.0 + setting)
+    margins, full_scale = vs.least_margins({"tt_27c": run})["tt_27c"]
+    assert margins["replica"] == 44.0 and full_scale == 2.0
+    assert margins["bandgap"] == 60.0
+
+
+def test_loop_report_keeps_each_condition_apart():
+    rows = vs.least_margins({"a": report_run(lambda s, l: 50.0), "b": report_run(lambda s, l: 47.0, 1.8)})
+    assert rows["a"][0]["vbias_stage"] == 50.0 and rows["b"][0]["vbias_stage"] == 47.0 and rows["b"][1] == 1.8
+
+
+def test_loop_report_missing_or_garbled_figure_fails():
+    run = report_run(lambda setting, loop: 60.0)
+    del run["pm_s3_bandgap_deg"]
+    with pytest.raises(ValueError, match="pm_s3_bandgap_deg"):
+        vs.least_margins({"tt_27c": run})
+    with pytest.raises(ValueError, match="not a number"):
+        vs.least_margins({"tt_27c": report_run(lambda setting, loop: float("nan"))})

@@ -16,6 +16,10 @@
 {% macro dut(bits="bias2 bias1 bias0") -%}
 xdut vbias vcasc {{ bits }} avdd dvdd 0 vbias
 * The bandgap also has states without current, so every operating point starts near the live one.
+* The 1 TOhm shunts on every node let the operating points of the extracted cell converge without
+* ngspice's transient fallback, which can stop before the replica filter has settled; they load the
+* highest-impedance node, rep (about 10 MOhm), by 1e-5.
+.option rshunt=1e12
 .nodeset v(vbias)={{ fmt(nodeset.vbias) }} v(vcasc)={{ fmt(nodeset.vcasc) }} v(xdut.vbg)={{ fmt(nodeset.vbg) }}
 {%- endmacro %}
 
@@ -44,6 +48,8 @@ cload iout 0 {{ fmt(model.load_f) }}
 
 {% macro start(reltol=none) -%}
 set num_threads=1
+* an operating point that falls back to a pseudo-transient runs it until the slow nodes settle
+{{ optran }}
 set wr_singlescale
 set wr_vecnames
 {%- if reltol %}

@@ -3,7 +3,6 @@
 {{ line }}
 {%- endfor %}
 .temp {{ temp }}
-.option klu
 {{ cells }}
 
 * GENERATOR WITH ITS LOOPS BROKEN
@@ -12,7 +11,10 @@ xdut vbias vcasc bias2 bias1 bias0 avdd dvdd 0 {{ probe_ports }} vbias_probe
 v{{ name }} {{ nets[1] }} {{ nets[0] }} dc 0 ac 0
 i{{ name }} 0 {{ nets[0] }} dc 0 ac 0
 {%- endfor %}
-.nodeset v(vbias)={{ fmt(vbias) }} v(vcasc)={{ fmt(vcasc) }}
+* The same start as the generator's benches: 1 TOhm shunts and the live bandgap state. The sparse
+* solver stays the default one: with KLU the operating points came out NaN at tt and 27 C.
+.option rshunt=1e12
+.nodeset v(vbias)={{ fmt(vbias) }} v(vcasc)={{ fmt(vcasc) }} v(vbg)={{ fmt(vbg) }}
 
 * MATRIX AT CODE 255
 * One cell and current-controlled copies of its gate currents stand for the 255 cells on the lines.
@@ -36,6 +38,7 @@ vb0 bias0 0 0
 
 .control
 set num_threads=1
+{{ optran }}
 * Every AC analysis of the run makes the next plot ac1, ac2 ..., so no plot is destroyed.
 {%- for setting in settings %}
 {%- set outer = loop %}

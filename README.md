@@ -51,4 +51,4 @@ and the tests with
 
 runs `pacsink size`. It searches the unit cell and its vbias line with pymoo's NSGA-II over the locked corners and -40, 27 and 125 C, reduces every row to its worst case, and runs every worst case again from a freshly rendered deck in a fresh folder. When a point meets every row it writes design/csdac8.toml. Otherwise it writes the least infeasible point to runs/size/least_infeasible.toml, prints the rows that point violates and exits with status 1. A run that cannot be completed exits with status 2. `make size` also writes a record of the run to runs/size.md, and `make size-record` evaluates the committed design point again from its search variables so that the sign-off can compare the two. The runs are cached by their rendered decks in build/size/cache, so a repeated search costs no simulation. `--evaluations`, `--population`, `--seed` and `--jobs` set the search, and `--compare FILE` runs NSGA-II and optuna's TPE on the same problem and writes their cost as a table.
 
-`make size` then runs `pacsink.vbias_size`, the second stage, which searches the Vbias generator's output stages and trim resistor from the hand-written start sizes in pacsink/cells/vbias_start.toml with the unit cell held. It holds the phase margin of every loop (by Tian's method on a copy of the netlist with the loops opened, at settings 0, 4 and 7), the vbias error 35 ns after a full-scale step and the quiescent current at the locked corners, records the full scale at setting 4 as an objective, re-simulates every worst case and adds the generator's tables to design/csdac8.toml (its record is runs/vbias_size.md). `make size-record` runs both stages again from the committed variables.
+`make size` then runs `pacsink.vbias_size`, the second stage, which searches the Vbias generator's output stages and trim resistor from the hand-written start sizes in pacsink/cells/vbias_start.toml with the unit cell held. It holds the phase margin of every loop (by Tian's method on a copy of the netlist with the loops opened, at settings 0, 4 and 7), the vbias error 35 ns after a full-scale step and the quiescent current at the locked corners, records the full scale at setting 4 as an objective, re-simulates every worst case and adds the generator's tables to design/csdac8.toml (its record is runs/vbias_size.md). `make size-record` runs both stages again from the committed variables. `make loop-report` writes runs/vbias_loop.md, with the phase margin of every loop at all 8 settings and 9 corner and temperature points of the committed design point, without a search.

@@ -41,3 +41,32 @@ The netlist is rendered from `pacsink/cells/vbias.spice.j2` and the `[vbias]` ta
 - The replica gates sit behind Rfilter. With the replicas on the line, every kick on the line makes the replicas sink extra charge, and the loop answers with an excursion of the same area in the other direction, about 1 mV at 35 ns by hand against the 0.034 mV share (not simulated). Cfilter returns the filter to the loop signal, so inside the loop the replicas see the amplifier's output one for one and the filter adds no pole.
 - A plain MOS or npn follower needs 65 to 250 uA for 440 Ohm. The super source follower reaches that with a few tens of uA, because the shunt PMOS amplifies the follower's current change. A resistor loads the follower's drain, so that node has no slow pole and the local loop stays single-pole with the line as its dominant pole.
 - Each amplifier and output stage is biased from nbias or pbias, which follow 1/R_rppd but not the setting.
+
+## Figures
+
+The generator's own rows on the extracted cell, from `signoff run signoff/csdac8.toml` on the commit that records the saturated state (build/signoff/csdac8/spec/values.csv), at the three locked corners and -40, 27 and 125 C:
+
+| row | limit | worst | where | met |
+|---|---|---|---|---|
+| vbias_trimmed | 10% | 77.6% | tt (op in the saturated state at -40 C, 3.63 V) | no |
+| vbias_quiescent | 200 uA | 682.8 uA | tt -40 C 3.63 V (the same state); 130.9 uA elsewhere | no |
+| vbias_supply | 1% | 0.040% | ff_cold 125 C | yes |
+| vbias_supply_dvdd | 1% | 0.058% | ff_cold -40 C | yes |
+| vbias_startup_1us | 100 us | no value | -40 C at every corner (saturated state), ff_cold 125 C (ngspice stop) | no |
+| vbias_rout | 1000 Ohm | 686 Ohm | ss_hot -40 C | yes |
+| vbias_kick_up | 0.4 mV | 7.92 mV | ff_cold -40 C | no |
+| vbias_kick_down | 0.4 mV | 81.9 mV | ff_cold -40 C | no |
+| vbias_overshoot | 25% | 608% | ff_cold -40 C | no |
+
+The loop report (`make loop-report`, runs/vbias_loop.md) gives the least phase margin over all 8 settings on the schematic: the bandgap loop 62.0 degrees, the replica loop 54.5, the vcasc stage 48.3 and the vbias stage 43.3 (ss_hot, -40 C). The sizing search holds 45 degrees at each corner's own temperature only, so the vbias stage's 43.3 and 43.8 (tt, -40 C) stand on the pending list.
+
+## Start-up
+
+The core has three DC states: the live one, one without current (vbg at 0 V), and a saturated one. The start-up circuit pulls the driver's gate low until nbias carries current, and on a fast ramp the driver takes vbg to about 3 V for a microsecond before the core's loop takes over. With the collector cascodes' gate at a fixed two diode drops (about 2 V), both npn then sit with their bases about 0.95 V above their collectors. Saturated, they draw almost nothing through the cascodes, the core mirror starves, the driver's gate stays low, and vbg stays near AVDD. `signoff sim signoff/csdac8.toml vbias_startup --corner ff_cold --at temp=-40` on the extracted cell left the full scale at 14.05 uA per cell, against 8.62 uA at DC, 150 us after a 1 us ramp to 3.63 V. Transients of the schematic generator alone (one deck a point, written for this study and not kept) reached the same state at tt and ss at -40 C on the same ramp, and an operating point of the extracted cell at ff_cold, -40 C and 3.63 V can land in it too. The start-up bench therefore ramps AVDD in 1 us to the highest supply as well as to each run's own, and the state is an open design fault on the pending list.
+
+Two fixes were tried in the same study decks, and neither is in the design yet:
+
+- The cascode gate as a follower of vbg (a PMOS in its own well, fed from pbias and from a 1 MOhm rppd), so the collectors follow the bases. It removes the state, but ngspice's operating point then fails at some corners and settings even from a full set of node voltages.
+- A saturation release: a PMOS from vbg with its gate on the small npn's collector, which conducts only when a base is a threshold above its collector, drives through a 4 MOhm rppd and an inverter a PMOS that pulls the cascode gates to AVDD. All its devices are off in the live state. On the schematic a 1 us ramp then started the core at all 16 points tried (tt, ss and ff, -40, 27 and 125 C, AVDD 2.97, 3.3 and 3.63 V), and single operating points converged there. In the benches, though, with the matrix model on the lines, the operating points failed: 3 of the 73 of `signoff sim signoff/csdac8.toml vbias_fullscale --corner ff_cold --schematic`, and 23 of the first 26 of the same bench on the extracted cell in a `signoff run`, which was stopped there. A weaker sense does not release the state at ss and -40 C, and a stronger inverter made the schematic's operating points fail as well.
+
+In every failing case ngspice's homotopy passes through the saturated region, and the npn's self-heating node turns the solution into NaN. With the kit's `selft=0` on the npn the same points converge, but the extracted netlist carries the kit's default, so every run here keeps self-heating on. The next attempt makes the release act only while AVDD comes up, or finds node sets that keep the homotopy out of saturation at every bench point.

@@ -8,11 +8,11 @@ Full scale at setting 4, 255 times the current of one extracted unit cell throug
 
 | corner | -40 C, 2.97 V | -40 C, 3.3 V | -40 C, 3.63 V | 27 C, 2.97 V | 27 C, 3.3 V | 27 C, 3.63 V | 125 C, 2.97 V | 125 C, 3.3 V | 125 C, 3.63 V |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.987 | 1.987 | 3.576 | 1.972 | 1.972 | 1.971 | 1.931 | 1.931 | 1.931 |
-| ss_hot | 1.816 | 1.816 | 3.573 | 1.804 | 1.804 | 1.804 | 1.771 | 1.771 | 1.771 |
-| ff_cold | 2.197 | 2.198 | 3.582 | 2.178 | 2.179 | 2.179 | 2.131 | 2.132 | 2.132 |
+| tt | 1.987 | 1.987 | 3.561 | 1.972 | 1.972 | 1.972 | 1.931 | 1.931 | 1.931 |
+| ss_hot | 1.816 | 1.816 | 1.816 | 1.804 | 1.804 | 1.804 | 1.772 | 1.772 | 1.771 |
+| ff_cold | 2.198 | 2.198 | 2.199 | 2.179 | 2.179 | 2.180 | 2.131 | 2.132 | 2.132 |
 
-The row misses at ss_hot and 125 C (1.771 mA against 1.8) and, once the column at -40 C and 3.63 V is set aside, meets it elsewhere with 0.2% to spare at ff_cold and -40 C. The column at -40 C and 3.63 V (about 3.58 mA at every corner) is not a full scale: at that temperature and supply the bandgap has a second state with the npn saturated and vbg near AVDD, which the operating point finds and a 1 us AVDD ramp reaches at tt (see the pending list). That state is a design fault of the reference and is the first thing attempt 2 removes.
+The row misses at ss_hot and 125 C (1.771 mA against 1.8) and meets it elsewhere, with 0.05% to spare at ff_cold, -40 C and 3.63 V, once the entry at tt, -40 C and 3.63 V is set aside. That entry (3.561 mA) is not a full scale. At that temperature and supply the bandgap has a second state, with both npn saturated and vbg near AVDD, which this operating point found and which a 1 us AVDD ramp to 3.63 V reaches at -40 C at every corner (the Vbias generator's design note, section Start-up). The state is an open design fault on the pending list, and attempt 2 starts from a generator without it.
 
 ## Why it lands there
 
