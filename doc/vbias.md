@@ -62,7 +62,7 @@ The loop report (`make loop-report`, runs/vbias_loop.md) gives the least phase m
 
 ## Start-up
 
-The core has three DC states: the live one, one without current (vbg at 0 V), and a saturated one. The start-up circuit pulls the driver's gate low until nbias carries current, and on a fast ramp the driver takes vbg to about 3 V for a microsecond before the core's loop takes over. With the collector cascodes' gate at a fixed two diode drops (about 2 V), both npn then sit with their bases about 0.95 V above their collectors. Saturated, they draw almost nothing through the cascodes, the core mirror starves, the driver's gate stays low, and vbg stays near AVDD. `signoff sim signoff/csdac8.toml vbias_startup --corner ff_cold --at temp=-40` on the extracted cell left the full scale at 14.05 uA per cell, against 8.62 uA at DC, 150 us after a 1 us ramp to 3.63 V. Transients of the schematic generator alone (one deck a point, written for this study and not kept) reached the same state at tt and ss at -40 C on the same ramp, and an operating point of the extracted cell at ff_cold, -40 C and 3.63 V can land in it too. The start-up bench therefore ramps AVDD in 1 us to the highest supply as well as to each run's own, and the state is an open design fault on the pending list.
+The core has three DC states: the live one, one without current (vbg at 0 V), and a saturated one. The start-up circuit pulls the driver's gate low until nbias carries current, and on a fast ramp the driver takes vbg to about 3 V for a microsecond before the core's loop takes over. With the collector cascodes' gate at a fixed two diode drops (about 2 V), both npn then sit with their bases about 0.95 V above their collectors. Saturated, they draw almost nothing through the cascodes, the core mirror starves, the driver's gate stays low, and vbg stays near AVDD. `signoff sim signoff/csdac8.toml vbias_startup --corner ff_cold --at temp=-40` on the extracted cell left the full scale at 14.05 uA per cell, against 8.62 uA at DC, 150 us after a 1 us ramp to 3.63 V. Transients of the schematic generator with one unit cell on its lines (one deck a point, written for this study and not kept) reached the same state at tt and ss at -40 C on the same ramp, and an operating point of the extracted cell at ff_cold, -40 C and 3.63 V can land in it too. The start-up bench therefore ramps AVDD in 1 us to the highest supply as well as to each run's own, and the state is an open design fault on the pending list.
 
 Two fixes were tried in the same study decks, and neither is in the design yet:
 
