@@ -152,8 +152,7 @@ def main(argv=None):
     path = Path(args.design)
     try:
         point = design.load(path)
-        resolved = path.resolve()
-        origin = resolved.relative_to(design.ROOT).as_posix() if resolved.is_relative_to(design.ROOT) else str(path)
+        origin = design.relative(path)
         paths = write(point, args.out, origin)
     except (design.DesignError, BenchError) as error:
         raise SystemExit(f"pacsink benches: {error}") from None

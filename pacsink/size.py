@@ -286,8 +286,7 @@ def main(argv=None):
 
 def record(command, args, result, point, worsts, evaluator, elapsed, path):
     """A short markdown record of one run of the command."""
-    path = Path(path).resolve()
-    path = path.relative_to(design.ROOT) if path.is_relative_to(design.ROOT) else path
+    path = design.relative(path)
     lines = ["# Sizing run", "", f"Made by `{command}` in {elapsed:.0f} s with {evaluator.workers} ngspice runs at a time "
              f"({evaluator.count} runs, the rest from the cache). The point was written to `{path}`.", ""]
     if result is not None:

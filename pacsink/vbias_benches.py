@@ -47,10 +47,9 @@ RUNNING_SHARE = 0.5  # a DC full scale below half the nominal one is no running 
 # Each ramp ends at the run's own AVDD, and the 1 us ramp once more at the highest AVDD of the
 # specification, where the bandgap once held a second state (npn saturated, vbg near AVDD) at -40 C.
 # The 1 us row takes the later of its two ramps.
-RAMPS = ({"name": "1us", "time": 1e-6, "step": 10e-9, "high": False},
+RAMPS = ({"name": "1us_own", "time": 1e-6, "step": 10e-9, "high": False},
          {"name": "1us_high", "time": 1e-6, "step": 10e-9, "high": True},
          {"name": "1ms", "time": 1e-3, "step": 100e-9, "high": False})
-FOLDED_RAMPS = {"1us": ("1us", "1us_high")}
 STARTUP_WINDOW_S = 150e-6  # past the end of the ramp, beyond the 100 us row
 CHANGE = {"low": 0, "high": 7, "up": 5e-6, "down": 55e-6, "stop": 105e-6, "edge": 1e-9, "step": 10e-9}
 
@@ -406,14 +405,15 @@ def post_supply(folder):
 def post_startup(folder):
     names = DATA["vbias_startup"]
     path = Path(folder) / names["table"]
+    table = read_table(path)
     dc = {}
-    for setting, current in rows_of(read_table(path), "dc", 2, path.name):
+    for setting, current in rows_of(table, "dc", 2, path.name):
         dc[match(setting, SETTINGS, "setting")] = running(current, f"setting {setting:g}")
     for setting in (NOMINAL_SETTING, CHANGE["low"], CHANGE["high"]):
         if setting not in dc:
             raise FigureError(f"{path.name}: no DC full scale at setting {setting}")
 
-    high = rows_of(read_table(path), "dc_high", 2, path.name)
+    high = rows_of(table, "dc_high", 2, path.name)
     if len(high) != 1 or match(high[0][0], SETTINGS, "setting") != NOMINAL_SETTING:
         raise FigureError(f"{path.name}: no single DC full scale at the highest AVDD and setting {NOMINAL_SETTING}")
     dc_high = running(high[0][1], "the highest AVDD")
@@ -425,8 +425,7 @@ def post_startup(folder):
         target = dc_high if ramp["high"] else dc[NOMINAL_SETTING]
         seconds = settle_time(times, currents, target, ramp["time"], 0.0, end)
         figures[f"tstart_{ramp['name']}_us"] = seconds * 1e6
-    for row, ramps in FOLDED_RAMPS.items():
-        figures[f"tstart_{row}_us"] = max(figures[f"tstart_{name}_us"] for name in ramps)
+    figures["tstart_1us_us"] = max(figures["tstart_1us_own_us"], figures["tstart_1us_high_us"])
     times, currents = read_columns(Path(folder) / names["change"], "icell")
     up = settle_time(times, currents, dc[CHANGE["high"]], CHANGE["up"], CHANGE["up"], CHANGE["down"])
     down = settle_time(times, currents, dc[CHANGE["low"]], CHANGE["down"], CHANGE["down"], CHANGE["stop"])

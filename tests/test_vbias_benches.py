@@ -344,9 +344,10 @@ def test_startup_post(tmp_path):
 
 @pytest.mark.parametrize("own, high", [(2e-6, 5e-6), (5e-6, 2e-6)])
 def test_startup_1us_row_takes_the_later_ramp_either_way(own, high, tmp_path):
-    startup_files(tmp_path, taus={"1us": own, "1us_high": high})
+    startup_files(tmp_path, taus={"1us_own": own, "1us_high": high})
     figures = vb.post_startup(tmp_path)
     assert figures["tstart_1us_us"] == pytest.approx(5 * math.log(1000), rel=0.02)
+    assert figures["tstart_1us_own_us"] == pytest.approx(own * 1e6 * math.log(1000), rel=0.02)
     assert figures["tstart_1us_high_us"] == pytest.approx(high * 1e6 * math.log(1000), rel=0.02)
     assert figures["tstart_1ms_us"] == pytest.approx(2 * math.log(1000), rel=0.02)
 
