@@ -18,7 +18,7 @@ base_python = $(if $(filter /%,$(firstword $(base_found))),$(base_found),$(error
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all install design startpoint size size-record loop-report netlists layouts benches signoff test lock pending clean
+.PHONY: all install design startpoint size size-record loop-report quiescent-table netlists layouts benches signoff test lock pending clean
 
 all: signoff
 
@@ -55,6 +55,10 @@ size-record: $(STAMP)
 # phase margins of the committed Vbias generator at every setting and condition, no search
 loop-report: $(STAMP)
 	$(PY) -m pacsink.vbias_size --loop-report runs/vbias_loop.md
+
+# the generator's AVDD current branch by branch at setting 7, 3.63 V and ff_cold, -40 and 125 C
+quiescent-table: $(STAMP)
+	$(PY) -m pacsink.quiescent --out runs/vbias_quiescent.md
 
 netlists: $(STAMP)
 	$(PY) -m pacsink.netlist

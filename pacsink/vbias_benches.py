@@ -15,8 +15,23 @@ LIMITS_FILE = design.ROOT / "signoff" / "csdac8.limits.toml"
 
 BENCHES = ("vbias_fullscale", "vbias_quiescent", "vbias_supply", "vbias_startup", "vbias_kick", "vbias_rout")
 
-# bandgap voltage at tt, 27 C, for the nodeset of the generator's base node (1.041 V; 1.038 to 1.047 V
-# over the corners)
+# Live state of the bandgap. vbg stayed within 1.035 to 1.047 V in own runs over the three corners,
+# -40 to 125 C, AVDD 2.97 to 3.63 V and all 8 settings. The saturated state holds vbg near AVDD
+# (2.95 V and more) and the dead one near 0 V, so a figure is only taken inside this window.
+VBG_LIVE_V = (0.95, 1.15)
+
+# Operating points start from the live state of the extracted cell at tt, 27 C, AVDD 3.3 V, setting 4
+# and code 255 (own run of the extracted netlists of the Mlift core). Nodes that hang from AVDD are given
+# as their drop below the run's AVDD.
+LIVE_NODES_V = {"vbg": 1.0413, "lift": 2.1463, "collector_low": 1.2147, "drive_low": 1.2136, "nbias": 0.8808,
+                "amp_out": 1.6395}
+LIVE_DROPS_V = {"drive": 1.0603, "collector": 0.9239, "cascode": 1.3667, "pbias": 1.0293, "rep": 1.0093}
+LIVE_LINES_V = {"vbias": 0.7876, "vcasc": 1.4846}
+# From that set the plain Newton iteration converges in some 40 iterations at code 0 (tt, 27 C), but
+# already at AVDD 2.97 V or -40 C it does not, and ngspice falls back to gmin stepping. A higher
+# iteration limit than the default 100 costs more at those points than it saves at the others.
+
+# bandgap voltage for the nodesets of the sizing decks
 BANDGAP_V = 1.04
 
 # matrix model
@@ -46,24 +61,33 @@ SETTLE_BAND = 1e-3
 RUNNING_SHARE = 0.5  # a DC full scale below half the nominal one is no running generator
 # Each ramp ends at the run's own AVDD, and the 1 us ramp once more at the highest AVDD of the
 # specification, where the bandgap once held a second state (npn saturated, vbg near AVDD) at -40 C.
-# The 1 us row takes the later of its two ramps.
-RAMPS = ({"name": "1us_own", "time": 1e-6, "step": 10e-9, "high": False},
-         {"name": "1us_high", "time": 1e-6, "step": 10e-9, "high": True},
-         {"name": "1ms", "time": 1e-3, "step": 100e-9, "high": False})
+# Every setting starts on every ramp, and each row takes the latest start.
+# The npn stalls a coarse transient ("timestep too small" on xqsmall or the big npn). A 1 us ramp
+# passes with 1 us steps at reltol 1e-4, but not at 1e-3. Halfway up a 1 ms ramp, steps of 1 us
+# stalled at some settings under either rule and reltol, so that ramp keeps its 100 ns steps.
+RAMPS = ({"name": "1us_own", "time": 1e-6, "step": 100e-9, "max_step": 1e-6, "reltol": 1e-4, "high": False},
+         {"name": "1us_high", "time": 1e-6, "step": 100e-9, "max_step": 1e-6, "reltol": 1e-4, "high": True},
+         {"name": "1ms", "time": 1e-3, "step": 100e-9, "max_step": 100e-9, "reltol": 1e-3, "high": False})
 STARTUP_WINDOW_S = 150e-6  # past the end of the ramp, beyond the 100 us row
-CHANGE = {"low": 0, "high": 7, "up": 5e-6, "down": 55e-6, "stop": 105e-6, "edge": 1e-9, "step": 10e-9}
+CHANGE = {"low": 0, "high": 7, "up": 5e-6, "down": 55e-6, "stop": 105e-6, "edge": 1e-9, "step": 10e-9,
+          "max_step": 100e-9, "reltol": 1e-4}
 
 # kick
 # The lines ring for some tens of ns after each step, so the figure 35 ns after the edge needs steps of
-# 100 ps at most (1 ns steps moved it from 57 to 18 uV at tt). The replica loop answers through its slow
-# gate filter, so the steps are 2 us apart.
-KICK = {"on": 0.2e-6, "off": 2.2e-6, "stop": 2.3e-6, "edge": 100e-12, "delay": 35e-9, "step": 50e-12,
+# 100 ps at most (1 ns steps moved it from 57 to 18 uV at tt). Each edge starts from the operating point
+# of its code, so the replica loop has settled before it.
+KICK = {"at": 10e-9, "stop": 50e-9, "edge": 100e-12, "delay": 35e-9, "step": 50e-12,
         "max_step": 100e-12, "gm_step": 1e-3, "reltol": 1e-5}
+KICK_STATES = ("the operating point below the gm step", "the operating point above the gm step",
+               "the start of the step up", "the end of the step up",
+               "the start of the step down", "the end of the step down")
 
 # impedance and the closed-loop step
 AC = {"low": 100e3, "high": 100e6, "points": 50}
 ROUT_FREQUENCIES_HZ = (1e6, 10e6, 30e6, 50e6)
-STEP = {"low": 3, "high": 4, "at": 1e-6, "edge": 1e-9, "stop": 11e-6, "step": 1e-9}
+# Steps of up to 20 ns move the overshoot by 9 points of its 580% at tt on the extracted cell.
+STEP = {"low": 3, "high": 4, "at": 1e-6, "edge": 1e-9, "stop": 11e-6, "step": 1e-9, "max_step": 20e-9}
+AC_STATES = ("the operating point of the vbias impedance", "the operating point of the vcasc impedance")
 STEP_MIN_V = 1e-4
 
 DATA = {
@@ -71,7 +95,7 @@ DATA = {
     "vbias_quiescent": "vbias_quiescent.txt",
     "vbias_supply": {"avdd": "vbias_supply_avdd.txt", "dvdd": "vbias_supply_dvdd.txt"},
     "vbias_startup": {"table": "vbias_startup.txt", "change": "vbias_startup_change.txt",
-                      **{ramp["name"]: f"vbias_startup_{ramp['name']}.txt" for ramp in RAMPS}},
+                      **{ramp["name"]: f"vbias_startup_{ramp['name']}_s{{}}.txt" for ramp in RAMPS}},
     "vbias_kick": "vbias_kick.txt",
     "vbias_rout": {"table": "vbias_rout.txt", "vbias": "vbias_rout_vbias.txt", "vcasc": "vbias_rout_vcasc.txt",
                    "step": "vbias_rout_step.txt"},
@@ -108,7 +132,9 @@ def context(point, line_vbias_pf=LINE_VBIAS_PF, line_vcasc_pf=LINE_VCASC_PF, own
         "fmt": number,
         "own": own,
         "optran": ngspice.SETTLED_TRANSIENT_OP,
-        "nodeset": {"vbias": bias["vbias_v"], "vcasc": bias["vcasc_v"], "vbg": BANDGAP_V},
+        "nodeset": {**{f"v({line})": f"{{min({number(value)},vdd)}}" for line, value in LIVE_LINES_V.items()},
+                    **{f"v(xdut.{node})": f"{{min({number(value)},vdd)}}" for node, value in LIVE_NODES_V.items()},
+                    **{f"v(xdut.{node})": f"{{max(vdd-{number(drop)},0)}}" for node, drop in LIVE_DROPS_V.items()}},
         "model": {
             "copies": CELLS - 1,
             "line_vbias_f": line_vbias_pf * 1e-12,
@@ -189,27 +215,29 @@ def rows_of(table, tag, width, path):
     return rows
 
 
-def read_columns(path, name):
-    """The scale and one vector of a wrdata file, as two lists."""
+def read_columns(path, *names):
+    """The scale and the named vectors of a wrdata file, one list each."""
     path = Path(path)
     if not path.is_file():
         raise FigureError(f"{path.name}: missing, so the deck stopped before writing it")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3 or lines[0][1:] != [name]:
-        raise FigureError(f"{path.name}: not a wrdata table of {name} with two rows or more")
-    scale, values = [], []
+    if len(lines) < 3 or lines[0][1:] != list(names):
+        raise FigureError(f"{path.name}: not a wrdata table of {' '.join(names)} with two rows or more")
+    columns = [[] for _ in range(len(names) + 1)]
     for line_number, fields in enumerate(lines[1:], 2):
         try:
-            x, y = (float(field) for field in fields)
+            values = [float(field) for field in fields]
         except ValueError:
             raise FigureError(f"{path.name}:{line_number}: cannot read {' '.join(fields)!r}") from None
-        if not (math.isfinite(x) and math.isfinite(y)):
+        if len(values) != len(columns):
+            raise FigureError(f"{path.name}:{line_number}: {len(values)} values, not {len(columns)}")
+        if not all(math.isfinite(value) for value in values):
             raise FigureError(f"{path.name}:{line_number}: value is not finite")
-        if scale and x <= scale[-1]:
+        if columns[0] and values[0] <= columns[0][-1]:
             raise FigureError(f"{path.name}:{line_number}: the scale does not rise")
-        scale.append(x)
-        values.append(y)
-    return scale, values
+        for column, value in zip(columns, values):
+            column.append(value)
+    return tuple(columns)
 
 
 def match(value, points, what):
@@ -220,6 +248,15 @@ def match(value, points, what):
 
 
 # FIGURES
+def live(bench, where, vbg):
+    """vbg of one operating point or transient end, which must lie in the live state's window."""
+    low, high = VBG_LIVE_V
+    if not isinstance(vbg, (int, float)) or isinstance(vbg, bool) or not low <= vbg <= high:
+        raise FigureError(f"{bench}: vbg is {vbg!r} V at {where}, outside the live state's {low} to {high} V, "
+                          "so the generator is not running as designed")
+    return vbg
+
+
 def trim_figures(points, nominal, target_a=FULL_SCALE_A):
     """Worst full-scale error of every setting over AVDD and temperature, and the best setting.
 
@@ -381,52 +418,93 @@ def overshoot_pct(times, values, before, after, at, stop):
 def post_fullscale(folder):
     path = Path(folder) / DATA["vbias_fullscale"]
     table = read_table(path)
-    nominal = rows_of(table, "nominal", 4, path.name)
+    nominal = rows_of(table, "nominal", 5, path.name)
     if len(nominal) != 1:
         raise FigureError(f"{path.name}: {len(nominal)} nominal rows")
-    return trim_figures(rows_of(table, "point", 5, path.name), nominal[0])
+    setting, avdd, icell, vbias, vbg = nominal[0]
+    live("vbias_fullscale", f"the nominal point (setting {setting:g}, AVDD {avdd:g} V)", vbg)
+    points = []
+    for temp, setting, avdd, icell, vbias, vbg in rows_of(table, "point", 6, path.name):
+        live("vbias_fullscale", f"{temp:g} C, setting {setting:g}, AVDD {avdd:g} V", vbg)
+        points.append((temp, setting, avdd, icell, vbias))
+    return trim_figures(points, nominal[0][:4])
 
 
 def post_quiescent(folder):
     path = Path(folder) / DATA["vbias_quiescent"]
-    return quiescent_figures(rows_of(read_table(path), "supply", 2, path.name))
+    rows = []
+    for setting, current, vbg in rows_of(read_table(path), "supply", 3, path.name):
+        live("vbias_quiescent", f"setting {setting:g}", vbg)
+        rows.append((setting, current))
+    return quiescent_figures(rows)
 
 
 def post_supply(folder):
     names = DATA["vbias_supply"]
-    avdd = read_columns(Path(folder) / names["avdd"], "icell")
-    dvdd = read_columns(Path(folder) / names["dvdd"], "icell")
-    return {
-        "fs_change_pct": change_pct(*avdd, min(AVDD_POINTS_V), AVDD_NOMINAL_V, max(AVDD_POINTS_V), "AVDD"),
-        "dvdd_change_pct": change_pct(*dvdd, DVDD_LOW_V, DVDD_NOMINAL_V, DVDD_HIGH_V, "DVDD"),
-    }
+    figures = {}
+    for supply, figure, low, nominal, high in (
+            ("avdd", "fs_change_pct", min(AVDD_POINTS_V), AVDD_NOMINAL_V, max(AVDD_POINTS_V)),
+            ("dvdd", "dvdd_change_pct", DVDD_LOW_V, DVDD_NOMINAL_V, DVDD_HIGH_V)):
+        volts, currents, vbgs = read_columns(Path(folder) / names[supply], "icell", "vbg")
+        for volt, vbg in zip(volts, vbgs):
+            live("vbias_supply", f"{supply.upper()} {volt:.6g} V", vbg)
+        figures[figure] = change_pct(volts, currents, low, nominal, high, supply.upper())
+    return figures
+
+
+def dc_by_setting(table, tag, path):
+    """DC full scale of every setting from the rows under tag, (setting, icell_a, vbg_v)."""
+    currents = {}
+    for setting, current, vbg in rows_of(table, tag, 3, path.name):
+        setting = match(setting, SETTINGS, "setting")
+        if setting in currents:
+            raise FigureError(f"{path.name}: two {tag!r} rows at setting {setting}")
+        live("vbias_startup", f"the DC point {tag!r} at setting {setting}", vbg)
+        currents[setting] = running(current, f"{tag} at setting {setting}")
+    missing = [setting for setting in SETTINGS if setting not in currents]
+    if missing:
+        raise FigureError(f"{path.name}: no {tag!r} row at setting {', '.join(map(str, missing))}")
+    return currents
+
+
+def startup_figures(folder, dc, dc_high, high_ramp):
+    """Start time of every setting on every ramp, and the latest of each row."""
+    names = DATA["vbias_startup"]
+    figures = {}
+    for ramp in RAMPS:
+        run = ramp if high_ramp or not ramp["high"] else next(other for other in RAMPS if other["name"] == "1us_own")
+        for setting in SETTINGS:
+            times, currents, vbgs = read_columns(Path(folder) / names[run["name"]].format(setting), "icell", "vbg")
+            live("vbias_startup", f"the end of the {run['name']} ramp at setting {setting}", vbgs[-1])
+            target = (dc_high if ramp["high"] else dc)[setting]
+            seconds = settle_time(times, currents, target, run["time"], 0.0, run["time"] + STARTUP_WINDOW_S)
+            figures[f"tstart_{ramp['name']}_s{setting}_us"] = seconds * 1e6
+        figures[f"tstart_{ramp['name']}_us"] = max(figures[f"tstart_{ramp['name']}_s{setting}_us"]
+                                                   for setting in SETTINGS)
+    figures["tstart_1us_us"] = max(figures["tstart_1us_own_us"], figures["tstart_1us_high_us"])
+    return figures
 
 
 def post_startup(folder):
     names = DATA["vbias_startup"]
     path = Path(folder) / names["table"]
     table = read_table(path)
-    dc = {}
-    for setting, current in rows_of(table, "dc", 2, path.name):
-        dc[match(setting, SETTINGS, "setting")] = running(current, f"setting {setting:g}")
-    for setting in (NOMINAL_SETTING, CHANGE["low"], CHANGE["high"]):
-        if setting not in dc:
-            raise FigureError(f"{path.name}: no DC full scale at setting {setting}")
+    supply = rows_of(table, "supply", 1, path.name)
+    if len(supply) != 1:
+        raise FigureError(f"{path.name}: {len(supply)} supply rows")
+    avdd = supply[0][0]
+    high_ramp = avdd < max(AVDD_POINTS_V) - VOLTAGE_MATCH_V
+    if avdd > max(AVDD_POINTS_V) + VOLTAGE_MATCH_V:
+        raise FigureError(f"{path.name}: the run's AVDD of {avdd:.6g} V is above {max(AVDD_POINTS_V)} V")
+    dc = dc_by_setting(table, "dc", path)
+    # at the highest AVDD the two 1 us ramps are one, and so are their DC values
+    dc_high = dc_by_setting(table, "dc_high", path) if high_ramp else dc
+    if not high_ramp and "dc_high" in table:
+        raise FigureError(f"{path.name}: 'dc_high' rows at a run already at the highest AVDD")
 
-    high = rows_of(table, "dc_high", 2, path.name)
-    if len(high) != 1 or match(high[0][0], SETTINGS, "setting") != NOMINAL_SETTING:
-        raise FigureError(f"{path.name}: no single DC full scale at the highest AVDD and setting {NOMINAL_SETTING}")
-    dc_high = running(high[0][1], "the highest AVDD")
-
-    figures = {}
-    for ramp in RAMPS:
-        times, currents = read_columns(Path(folder) / names[ramp["name"]], "icell")
-        end = ramp["time"] + STARTUP_WINDOW_S
-        target = dc_high if ramp["high"] else dc[NOMINAL_SETTING]
-        seconds = settle_time(times, currents, target, ramp["time"], 0.0, end)
-        figures[f"tstart_{ramp['name']}_us"] = seconds * 1e6
-    figures["tstart_1us_us"] = max(figures["tstart_1us_own_us"], figures["tstart_1us_high_us"])
-    times, currents = read_columns(Path(folder) / names["change"], "icell")
+    figures = startup_figures(folder, dc, dc_high, high_ramp)
+    times, currents, vbgs = read_columns(Path(folder) / names["change"], "icell", "vbg")
+    live("vbias_startup", "the end of the setting change", vbgs[-1])
     up = settle_time(times, currents, dc[CHANGE["high"]], CHANGE["up"], CHANGE["up"], CHANGE["down"])
     down = settle_time(times, currents, dc[CHANGE["low"]], CHANGE["down"], CHANGE["down"], CHANGE["stop"])
     figures.update(tset_up_us=up * 1e6, tset_down_us=down * 1e6)
@@ -437,23 +515,34 @@ def post_kick(folder):
     path = Path(folder) / DATA["vbias_kick"]
     table = read_table(path)
     kick, cell = rows_of(table, "kick", 4, path.name), rows_of(table, "cell", 2, path.name)
-    if len(kick) != 1 or len(cell) != 1:
-        raise FigureError(f"{path.name}: {len(kick)} kick rows and {len(cell)} cell rows")
+    states = rows_of(table, "vbg", len(KICK_STATES), path.name)
+    if len(kick) != 1 or len(cell) != 1 or len(states) != 1:
+        raise FigureError(f"{path.name}: {len(kick)} kick rows, {len(cell)} cell rows and {len(states)} vbg rows")
+    for where, vbg in zip(KICK_STATES, states[0]):
+        live("vbias_kick", where, vbg)
     return kick_figures(kick[0], cell[0])
 
 
 def post_rout(folder):
     names = DATA["vbias_rout"]
+    path = Path(folder) / names["table"]
+    table = read_table(path)
+    states = rows_of(table, "ac", len(AC_STATES), path.name)
+    if len(states) != 1:
+        raise FigureError(f"{path.name}: {len(states)} ac rows")
+    for where, vbg in zip(AC_STATES, states[0]):
+        live("vbias_rout", where, vbg)
     figures = {}
     for line, prefix in (("vbias", "rout"), ("vcasc", "rcasc")):
         figures.update(impedance_figures(*read_columns(Path(folder) / names[line], "z"), prefix))
-    path = Path(folder) / names["table"]
     dc = {}
-    for setting, volts in rows_of(read_table(path), "dc", 2, path.name):
+    for setting, volts, vbg in rows_of(table, "dc", 3, path.name):
+        live("vbias_rout", f"the operating point at setting {setting:g}", vbg)
         dc[match(setting, SETTINGS, "setting")] = volts
     if set(dc) != {STEP["low"], STEP["high"]}:
         raise FigureError(f"{path.name}: vbias at settings {sorted(dc)}, not {STEP['low']} and {STEP['high']}")
-    times, volts = read_columns(Path(folder) / names["step"], "vline")
+    times, volts, vbgs = read_columns(Path(folder) / names["step"], "vline", "vbg")
+    live("vbias_rout", "the end of the setting step", vbgs[-1])
     figures["overshoot_pct"] = overshoot_pct(times, volts, dc[STEP["low"]], dc[STEP["high"]], STEP["at"], STEP["stop"])
     return figures
 

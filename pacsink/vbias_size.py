@@ -42,6 +42,11 @@ AC = {"points": 40, "low": 100.0, "high": 1e9}
 LINE_VBIAS_F = vbias_benches.LINE_VBIAS_PF * 1e-12
 LINE_VCASC_F = vbias_benches.LINE_VCASC_PF * 1e-12
 
+# setting steps of the loop report: into each setting from the one below it, and 1 to 0
+SETTING_STEPS = (*((setting - 1, setting) for setting in range(1, 8)), (1, 0))
+OVERSHOOT_MAX_PCT = 25.0  # the vbias_overshoot row of signoff/vbias.toml
+OVERSHOOT_TABLE = "overshoot_dc.txt"
+
 # SEARCH VARIABLES
 VARIABLES = (
     search.Variable("stage_ua", 20.0, 120.0, 2.0, "uA", "standing current of the vbias stage, an nbias mirror"),
@@ -147,6 +152,46 @@ def loop_job(kit, point, corner, cells, settings=LOOP_SETTINGS):
     figures = [f"pm_s{s}_{name}_deg" for s in settings for name in vbias.LOOPS]
     figures += [f"iavdd_s{s}_ua" for s in settings] + [f"ifs_s{s}_ma" for s in settings]
     return ngspice.Job(name=f"loop_{corner.name}", deck=deck, figures=tuple(figures))
+
+
+def overshoot_name(low, high):
+    return f"overshoot_s{low}_s{high}_pct"
+
+
+def overshoot_file(low, high):
+    return f"overshoot_{low}_{high}.txt"
+
+
+def overshoot_job(kit, point, condition, cells, steps=SETTING_STEPS):
+    """Steps of vbias on the sign-off bench's matrix model, one transient for each change of setting."""
+    deck = ngspice.render(
+        "overshoot.sp.j2", TEMPLATES, title=f"{condition.name}, {condition.temp:g} C", fmt=_number,
+        libraries=kit.block_lines(condition.process, condition.extreme), temp=condition.temp, cells=cells,
+        vbias=point["bias"]["vbias_v"], vcasc=point["bias"]["vcasc_v"], vbg=vbias_benches.BANDGAP_V,
+        cells_on=vbias_benches.CELLS, line_vbias_f=LINE_VBIAS_F, line_vcasc_f=LINE_VCASC_F,
+        load_ohm=vbias_benches.CELLS * vbias_benches.LOAD_OHM, load_f=vbias_benches.LOAD_F / vbias_benches.CELLS,
+        avdd=condition.avdd, dvdd=condition.dvdd, optran=ngspice.SETTLED_TRANSIENT_OP, table=OVERSHOOT_TABLE,
+        waveform=overshoot_file, steps=steps, step=vbias_benches.STEP)
+    return ngspice.Job(name=f"overshoot_{condition.name}", deck=deck,
+                       post=lambda folder, _: overshoot_figures(folder, steps), post_name="vbias_overshoot")
+
+
+def overshoot_figures(folder, steps=SETTING_STEPS):
+    """Overshoot of every step, in percent of the step, from the DC table and the waveforms of the deck."""
+    folder = Path(folder)
+    table = vbias_benches.read_table(folder / OVERSHOOT_TABLE)
+    dc = {}
+    for setting, volts in vbias_benches.rows_of(table, "dc", 2, OVERSHOOT_TABLE):
+        dc[vbias_benches.match(setting, range(8), "setting")] = volts
+    figures = {}
+    for low, high in steps:
+        if low not in dc or high not in dc:
+            raise vbias_benches.FigureError(f"{OVERSHOOT_TABLE}: no vbias at setting {low if low not in dc else high}")
+        times, volts = vbias_benches.read_columns(folder / overshoot_file(low, high), "vline")
+        step = vbias_benches.STEP
+        figures[overshoot_name(low, high)] = vbias_benches.overshoot_pct(times, volts, dc[low], dc[high], step["at"],
+                                                                         step["stop"])
+    return figures
 
 
 def kick_job(kit, point, corner, netlist):
@@ -290,36 +335,53 @@ def problem(evaluator):
 
 # LOOP REPORT
 def loop_report(args, log=print):
-    """Phase margin of every loop at all 8 settings, every locked corner and -40, 27 and 125 C, as a
-    markdown table; the search itself holds settings 0, 4 and 7 at each corner's own temperature."""
+    """Phase margin of every loop at all 8 settings and the overshoot of vbias on every setting step, at
+    every locked corner and -40, 27 and 125 C, as a markdown table; the search itself holds the margins
+    at settings 0, 4 and 7 and at each corner's own temperature."""
     spec = startpoint.read_specification(args.limits)
     kit = kits.open_kit(spec.kit)
     point = design.load(args.cell)
     evaluator = Evaluator(spec, kit, cell_part(point), vbias.start_sizes(args.start), args.build,
                           max(1, args.jobs), log)
-    _, probe_cells = evaluator.netlists(point)
+    netlist, probe_cells = evaluator.netlists(point)
+    cells = (netlist.parent / "icell.spice").read_text() + "\n" + netlist.read_text()
     conditions = sizing.dc_conditions(spec)
+
+    # the transients take longest, so they start first
     jobs = []
+    for condition in conditions:
+        job = overshoot_job(kit, point, condition, cells)
+        job.name = f"report_overshoot_{condition.name}"
+        jobs.append(job)
     for condition in conditions:
         job = loop_job(kit, point, condition, probe_cells, settings=tuple(range(8)))
         job.name = f"report_{condition.name}"
         jobs.append(job)
     done = {job.name: job.result for job in ngspice.run_many(jobs, evaluator.build / "report", kit,
                                                               evaluator.workers, evaluator.cache)}
-    lines = ["# Loop phase margins of the Vbias generator", "",
+    margins = least_margins({condition.name: done[f"report_{condition.name}"] for condition in conditions})
+    overshoots = worst_overshoots({condition.name: done[f"report_overshoot_{condition.name}"]
+                                   for condition in conditions})
+
+    steps = ", ".join(f"{low} to {high}" for low, high in SETTING_STEPS)
+    lines = ["# Loop phase margins and setting steps of the Vbias generator", "",
              f"Made by `python -m pacsink.vbias_size --loop-report {args.loop_report}` from the design point "
-             f"{design.relative(args.cell)}. Tian's method on the probe copy of the netlist, the matrix at code 255 on the line, "
-             "each corner with its own AVDD and DVDD. Least phase margin over the 8 settings, in degrees, "
-             "and the full scale at setting 4.", "",
-             "| condition | " + " | ".join(vbias.LOOPS) + " | full scale at setting 4 (mA) |",
-             "|---|" + "---|" * (len(vbias.LOOPS) + 1)]
-    rows = least_margins({condition.name: done[f"report_{condition.name}"] for condition in conditions})
-    for name, (margins, full_scale) in rows.items():
-        lines.append(f"| {name} | " + " | ".join(f"{margins[loop]:.1f}" for loop in vbias.LOOPS)
-                     + f" | {full_scale:.4f} |")
+             f"{design.relative(args.cell)} on the schematic, each corner with its own AVDD and DVDD. The margins "
+             "come from Tian's method on the probe copy of the netlist with the matrix at code 255 on the line, "
+             "and each is the least over the 8 settings, in degrees. The overshoot is that of vbias beyond its "
+             "final value in percent of the step, on the matrix model of the sign-off step bench, with "
+             f"the bits switched in {vbias_benches.STEP['edge'] * 1e9:g} ns. It is the largest over the steps "
+             f"{steps}, and the step where it occurs is given. The limits are {PHASE_MARGIN_MIN_DEG:g} degrees "
+             f"and {OVERSHOOT_MAX_PCT:g}%. The full scale is that at setting {NOMINAL_SETTING}.", "",
+             "| condition | " + " | ".join(vbias.LOOPS) + " | overshoot (%) | step | full scale (mA) |",
+             "|---|" + "---|" * (len(vbias.LOOPS) + 3)]
+    for name, (loop_margins, full_scale) in margins.items():
+        value, (low, high) = overshoots[name]
+        lines.append(f"| {name} | " + " | ".join(f"{loop_margins[loop]:.1f}" for loop in vbias.LOOPS)
+                     + f" | {value:.1f} | {low} to {high} | {full_scale:.4f} |")
     Path(args.loop_report).parent.mkdir(parents=True, exist_ok=True)
     Path(args.loop_report).write_text("\n".join(lines) + "\n")
-    return min(min(margins.values()) for margins, _ in rows.values())
+    return margins, overshoots
 
 
 def least_margins(runs, settings=range(8)):
@@ -337,6 +399,35 @@ def least_margins(runs, settings=range(8)):
             raise ValueError(f"{condition}: a phase margin or the full scale is not a number")
         rows[condition] = (margins, full_scale)
     return rows
+
+
+def worst_overshoots(runs, steps=SETTING_STEPS):
+    """For each condition, the largest overshoot over the setting steps and the step (low, high) where it
+    occurs."""
+    rows = {}
+    for condition, run in runs.items():
+        try:
+            values = {step: run[overshoot_name(*step)] for step in steps}
+        except KeyError as missing:
+            raise ValueError(f"{condition}: no figure {missing}") from None
+        if not values or not all(isinstance(value, float) and math.isfinite(value) and value >= 0
+                                 for value in values.values()):
+            raise ValueError(f"{condition}: an overshoot is not a number of percent")
+        step = max(values, key=values.get)
+        rows[condition] = (values[step], step)
+    return rows
+
+
+def report_failures(margins, overshoots):
+    """Every loop margin below the budget and every worst overshoot above the limit, as text."""
+    failures = []
+    for condition, (loop_margins, _) in margins.items():
+        failures += [f"{condition} {loop} margin {value:.2f} degrees" for loop, value in loop_margins.items()
+                     if value < PHASE_MARGIN_MIN_DEG]
+    for condition, (value, (low, high)) in overshoots.items():
+        if value > OVERSHOOT_MAX_PCT:
+            failures.append(f"{condition} overshoot {value:.2f}% on the step {low} to {high}")
+    return failures
 
 
 # RE-SIMULATION
@@ -483,17 +574,25 @@ def main(argv=None):
     parser.add_argument("--report", default=None, metavar="FILE")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--loop-report", default=None, metavar="FILE",
-                        help="phase margins of the written design point at every setting and condition, no search")
+                        help="phase margins and setting-step overshoots of the written design point at every setting "
+                             "and condition, no search")
     args = parser.parse_args(argv)
 
     if args.loop_report:
         try:
-            least = loop_report(args)
-        except ERRORS as error:
+            margins, overshoots = loop_report(args)
+        except (*ERRORS, ValueError) as error:
             print(f"vbias_size: {error}", file=sys.stderr)
             return FAILED
-        print(f"vbias_size: least phase margin {least:.1f} degrees; wrote {args.loop_report}")
-        return 0 if least >= PHASE_MARGIN_MIN_DEG else INFEASIBLE
+        least = min(min(loop_margins.values()) for loop_margins, _ in margins.values())
+        largest = max(value for value, _ in overshoots.values())
+        print(f"vbias_size: least phase margin {least:.1f} degrees, largest overshoot {largest:.1f}%; "
+              f"wrote {args.loop_report}")
+        failures = report_failures(margins, overshoots)
+        if failures:
+            print("vbias_size: outside the limits: " + "; ".join(failures), file=sys.stderr)
+            return INFEASIBLE
+        return 0
 
     begin = time.monotonic()
     try:

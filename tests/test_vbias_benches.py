@@ -1,15 +1,20 @@
+import dataclasses
 import math
+import shutil
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
+import jinja2
 import pytest
 
-from pacsink import design
+from pacsink import cells, design, ngspice, startpoint
 from pacsink import vbias_benches as vb
+from pacsink.cells import icell as icell_cell
 
 CASES = Path(__file__).resolve().parent / "cases"
+FAULTS = Path(__file__).resolve().parent / "faults"
 POINT_FILE = CASES / "bench_point.toml"
 TARGET_CELL_A = vb.FULL_SCALE_A / vb.CELLS
 
@@ -18,6 +23,18 @@ STAND_IN = """.subckt vbias vbias vcasc bias2 bias1 bias0 avdd dvdd vss
 bset nset vss v = 4*(v(bias2,vss) > v(dvdd,vss)/2) + 2*(v(bias1,vss) > v(dvdd,vss)/2) + (v(bias0,vss) > v(dvdd,vss)/2)
 bref avdd vss i = 50u + 1u*v(nset,vss)
 vb nb vss 0.79
+vbg vbg vss 1.04
+* the nodes that the decks' nodesets name
+rlift lift vss 1meg
+rcollector_low collector_low vss 1meg
+rdrive_low drive_low vss 1meg
+rnbias nbias vss 1meg
+ramp_out amp_out vss 1meg
+rdrive drive vss 1meg
+rcollector collector vss 1meg
+rcascode cascode vss 1meg
+rpbias pbias vss 1meg
+rrep rep vss 1meg
 vc nc vss 1.52
 rb nb vbias 440
 rc nc vcasc 1k
@@ -64,7 +81,8 @@ def test_every_deck_is_written(tmp_path):
         assert "xdut vbias vcasc " in text and "xcell iout vbias_cell vcasc_cell row_n dvdd dvdd dvdd 0 icell" in text
         assert "fgate vbias 0 vgate 254" in text and "fcgate vcasc 0 vcgate 254" in text
         assert "rload nload iout 255000" in text and "cload iout 0 1.96078e-14" in text
-        assert ".nodeset v(vbias)=0.82 v(vcasc)=1.4" in text
+        assert ".nodeset v(vbias)=0.7876 v(vcasc)=1.4846 v(xdut.vbg)=1.0413 v(xdut.lift)=2.1463" in text
+        assert "v(xdut.rep)={vdd-1.0093}" in text
         assert ".lib" not in text and ".include" not in text and ".temp" not in text
 
 
@@ -77,19 +95,26 @@ def test_line_wiring_is_a_parameter():
 
 def test_settings_and_steps_reach_the_bits():
     decks = vb.render_decks(point())
-    assert "alter vb2 dc = 0\nalter vb1 dc = dvdd_v\nalter vb0 dc = dvdd_v" in decks["vbias_quiescent"]
-    assert decks["vbias_quiescent"].count("\nop\n") == 8
+    quiescent = decks["vbias_quiescent"]
+    assert "bbit1 bit1 0 v = v(dvdd) * (floor((v(vset) + 0.5) / 2) - 2 * floor((v(vset) + 0.5) / 4))" in quiescent
+    assert "vb1 bias1 bit1 dc 0 pwl(0 0 1 0)" in quiescent
+    assert quiescent.count("\nop\n") == 8 and "alter vset dc = 7\nop\n" in quiescent
     assert "xdut vbias vcasc dvdd 0 0 avdd dvdd 0 vbias" in decks["vbias_supply"]
+    assert decks["vbias_fullscale"].count("\nop\n") == 1 + 8 and "alter vset dc = 7\nforeach avdd_point 2.97 3.3 3.63" in decks["vbias_fullscale"]
     startup = decks["vbias_startup"]
     assert "alter @vb0[pwl] = [ 0 0 5e-06 0 5.001e-06 $&dvdd_v 5.5e-05 $&dvdd_v 5.5001e-05 0 1 0 ]" in startup
     stop = 1e-3 + vb.STARTUP_WINDOW_S
-    assert "alter @va[pwl] = [ 0 0 0.001 $&avdd_v ]" in startup and f"tran 1e-07 {vb.number(stop)}" in startup
+    assert "alter @va[pwl] = [ 0 0 0.001 $&avdd_v ]" in startup and f"tran 1e-07 {vb.number(stop)} 0 1e-07" in startup
+    for setting in vb.SETTINGS:
+        assert f"alter vset dc = {setting}\n" in startup
+        assert f"wrdata vbias_startup_1us_high_s{setting}.txt icell vbg" in startup
     rout = decks["vbias_rout"]
     assert "alter @vb2[pwl] = [ 0 0 1e-06 0 1.001e-06 $&dvdd_v 1 $&dvdd_v ]" in rout
     assert "alter @vb1[pwl] = [ 0 $&dvdd_v 1e-06 $&dvdd_v 1.001e-06 0 1 0 ]" in rout
     kick = decks["vbias_kick"]
-    assert "vrow row_n 0 dc 0 pwl(0 {dvdd} 2e-07 {dvdd} 2.001e-07 0 2.2e-06 0 2.2001e-06 {dvdd})" in kick
-    assert "at=2.35e-07" in kick and "at=2.235e-06" in kick
+    assert "vrow row_n 0 dc 0 pwl(0 {dvdd} 1e-08 {dvdd} 1.01e-08 0)" in kick
+    assert "alter @vrow[pwl] = [ 0 0 1e-08 0 1.01e-08 $&dvdd_v ]" in kick
+    assert kick.count("at=4.5e-08") == 4 and kick.count("tran 5e-11 5e-08 0 1e-10") == 2
 
 
 def test_own_decks_carry_models_and_cells(tmp_path):
@@ -133,6 +158,63 @@ def test_main_renders_and_refuses_a_point_without_bias(tmp_path):
     path.write_text(design.dumps(values, "no bias"))
     with pytest.raises(SystemExit, match="no \\[bias\\] table"):
         vb.main(["--design", str(path), "--out", str(tmp_path / "bad")])
+
+
+# LIVE STATE
+@pytest.mark.parametrize("vbg", [vb.VBG_LIVE_V[0] + 1e-4, vb.VBG_LIVE_V[1] - 1e-4, 1.041])
+def test_vbg_inside_the_window_passes(vbg):
+    assert vb.live("vbias_quiescent", "setting 4", vbg) == vbg
+
+
+@pytest.mark.parametrize("vbg", [vb.VBG_LIVE_V[0] - 1e-4, vb.VBG_LIVE_V[1] + 1e-4, 0.0, 3.02, float("nan"), None, "1.04"])
+def test_vbg_outside_the_window_or_no_number_fails(vbg):
+    with pytest.raises(vb.FigureError, match="vbias_quiescent: vbg is .* at setting 4, outside the live state"):
+        vb.live("vbias_quiescent", "setting 4", vbg)
+
+
+@pytest.mark.parametrize("vbg, message", [(vb.VBG_LIVE_V[1] + 1e-4, "vbg is 1.1501 V at setting 3"),
+                                          (vb.VBG_LIVE_V[0] - 1e-4, "vbg is 0.9499 V at setting 3"),
+                                          ("", "has 2 values"), ("1.04.1", "cannot read"), ("nan", "no finite values")])
+def test_quiescent_post_refuses_a_point_outside_the_live_state(vbg, message, tmp_path):
+    lines = [f"supply {s} -1e-4 {vbg if s == 3 else 1.04}" for s in range(8)]
+    write(tmp_path / "vbias_quiescent.txt", lines)
+    with pytest.raises(vb.FigureError, match=message):
+        vb.post_quiescent(tmp_path)
+    write(tmp_path / "vbias_quiescent.txt", [f"supply {s} -1e-4 1.04" for s in range(8)])
+    assert vb.post_quiescent(tmp_path)["iavdd_ua"] == pytest.approx(100)
+
+
+def old_core_netlist(folder, point):
+    """The generator with the old core, from a patched copy of the template."""
+    copy = folder / "copy"
+    (copy / "pacsink" / "cells").mkdir(parents=True)
+    shutil.copy(cells.FOLDER / "vbias.spice.j2", copy / "pacsink" / "cells")
+    subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i", str(FAULTS / "vbias_fixed_cascode_gate.patch")],
+                   check=True)
+    env = cells.environment()
+    env.loader = jinja2.FileSystemLoader(copy / "pacsink" / "cells")
+    sizes = {**point["vbias"], "Mstack": {"w_um": 2.0, "l_um": 4.0, "ng": 1}}  # the old core's stacked diode
+    path = folder / "vbias.spice"
+    path.write_text(env.get_template("vbias.spice.j2").render(name="vbias", cell=sizes, probe=False))
+    return path
+
+
+@pytest.mark.xfail(raises=ngspice.SimulationError, strict=True,
+                   reason="the transient's operating point with vbg held at 3.0 V fails in this deck (timestep too "
+                          "small on xqsmall), although a plain deck of the old core keeps the saturated state so")
+def test_saturated_generator_fails_the_live_check(tmp_path, kit):
+    # The old core keeps vbg near AVDD once it is there. The deck's transients start from vbg held at
+    # 3.0 V, the state that a 1 us ramp to 3.63 V left at -40 C.
+    values = design.load(design.DESIGN_FILE)
+    netlist = old_core_netlist(tmp_path, values)
+    (tmp_path / "icell.spice").write_text(icell_cell.render(values))
+    condition = startpoint.corner(startpoint.read_specification(vb.LIMITS_FILE), "tt")
+    condition = dataclasses.replace(condition, temp=-40.0, avdd=3.63)
+    own = vb.own_setup(kit, condition, [tmp_path / "icell.spice", netlist])
+    deck = vb.render_decks(values, own=own)["vbias_rout"].replace("\n.control\n", "\n.ic v(xdut.vbg)=3.0\n.control\n")
+    ngspice.run(deck, tmp_path / "run", kit)
+    with pytest.raises(vb.FigureError, match=r"vbias_rout: vbg is 3\.\d+ V at the end of the setting step"):
+        vb.post_rout(tmp_path / "run")
 
 
 # TRIMMED FULL SCALE
@@ -181,9 +263,9 @@ def test_nominal_point_at_another_setting_fails():
 
 
 # RUN OUTPUT
-def fullscale_lines(points=None):
-    rows = [f"nominal {' '.join(map(repr, NOMINAL))}"]
-    return rows + [f"point {' '.join(map(repr, row))}" for row in (points or grid([5] * 8))]
+def fullscale_lines(points=None, vbg=1.04):
+    rows = [f"nominal {' '.join(map(repr, NOMINAL))} {vbg}"]
+    return rows + [f"point {' '.join(map(repr, row))} {vbg}" for row in (points or grid([5] * 8))]
 
 
 def test_fullscale_post_reads_the_table(tmp_path):
@@ -196,8 +278,11 @@ def test_fullscale_post_reads_the_table(tmp_path):
     (lambda lines: lines[:40], "points missing"),
     (lambda lines: lines[1:], "no 'nominal' rows"),
     (lambda lines: lines + [lines[0]], "2 nominal rows"),
-    (lambda lines: lines[:5] + ["point -40 0 2.97 nan 0.8"] + lines[6:], "no finite values"),
-    (lambda lines: lines[:5] + ["point -40 0 2.97 7.8e-06 0.8 0.1"] + lines[6:], "has 6 values"),
+    (lambda lines: lines[:5] + ["point -40 0 2.97 nan 0.8 1.04"] + lines[6:], "no finite values"),
+    (lambda lines: lines[:5] + ["point -40 0 2.97 7.8e-06 0.8 1.04 0.1"] + lines[6:], "has 7 values"),
+    (lambda lines: lines[:5] + ["point -40 0 2.97 7.8e-06 0.8"] + lines[6:], "has 5 values"),
+    (lambda lines: lines[:5] + ["point -40 0 2.97 7.8e-06 0.8 1.04x"] + lines[6:], "cannot read"),
+    (lambda lines: lines[:5] + ["point -40 0 2.97 7.8e-06 0.8 3.02"] + lines[6:], "vbg is 3.02 V at -40 C, setting 0"),
     (lambda lines: lines[:5] + ["Error: simulation interrupted"] + lines[6:], "cannot read"),
 ])
 def test_fullscale_post_refuses_damaged_output(tmp_path, damage, message):
@@ -214,8 +299,11 @@ def test_post_command_fails_on_missing_output(tmp_path):
     assert result.returncode != 0 and "vbias_kick.txt: missing" in result.stderr and " = " not in result.stdout
 
 
+LIVE_KICK = "vbg 1.04 1.04 1.04 1.04 1.04 1.04"
+
+
 def test_post_command_prints_figures(tmp_path):
-    write(tmp_path / "vbias_kick.txt", ["kick 1e-4 -2e-4 3e-4 -4e-4", "cell 7.843e-06 9e-05"])
+    write(tmp_path / "vbias_kick.txt", ["kick 1e-4 -2e-4 3e-4 -4e-4", "cell 7.843e-06 9e-05", LIVE_KICK])
     result = subprocess.run([sys.executable, "-m", "pacsink.vbias_benches", "post", "vbias_kick"],
                             cwd=design.ROOT, capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""})
     assert result.returncode == 0, result.stderr
@@ -241,7 +329,7 @@ def test_quiescent_missing_setting_fails(tmp_path):
         vb.quiescent_figures([(s, -1e-4) for s in range(8) if s != 5])
     with pytest.raises(vb.FigureError, match="two currents"):
         vb.quiescent_figures([(s, -1e-4) for s in range(8)] + [(2, -1e-4)])
-    write(tmp_path / "vbias_quiescent.txt", [f"supply {s} -1e-4" for s in range(8)] + ["supply 8 -1e-4"])
+    write(tmp_path / "vbias_quiescent.txt", [f"supply {s} -1e-4 1.04" for s in range(8)] + ["supply 8 -1e-4 1.04"])
     with pytest.raises(vb.FigureError, match="setting 8"):
         vb.post_quiescent(tmp_path)
 
@@ -266,11 +354,20 @@ def test_supply_sweep_short_or_without_nominal_fails(tmp_path):
         vb.change_pct([2.97] + [v + 0.001 for v in volts[1:-1]] + [3.63], currents, 2.97, 3.3, 3.63, "AVDD")
     with pytest.raises(vb.FigureError, match="full scale at 3.3 V is 0"):
         vb.change_pct(volts, [0.0] * 21, 2.97, 3.3, 3.63, "AVDD")
-    wrdata(tmp_path / "vbias_supply_avdd.txt", "icell", zip(volts, currents))
+    write(tmp_path / "vbias_supply_avdd.txt", [" v-sweep icell vbg", *(f" {v} {i} 1.04" for v, i in zip(volts, currents))])
     with pytest.raises(vb.FigureError, match="vbias_supply_dvdd.txt: missing"):
         vb.post_supply(tmp_path)
-    write(tmp_path / "vbias_supply_dvdd.txt", [" v-sweep icell", " 1.08 1.0", " 1.2 oops"])
+    write(tmp_path / "vbias_supply_dvdd.txt", [" v-sweep icell vbg", " 1.08 1.0 1.04", " 1.2 oops 1.04"])
     with pytest.raises(vb.FigureError, match="cannot read"):
+        vb.post_supply(tmp_path)
+    write(tmp_path / "vbias_supply_dvdd.txt", [" v-sweep icell", " 1.08 1.0", " 1.2 1.0", " 1.32 1.0"])
+    with pytest.raises(vb.FigureError, match="not a wrdata table of icell vbg"):
+        vb.post_supply(tmp_path)
+    write(tmp_path / "vbias_supply_dvdd.txt", [" v-sweep icell vbg", " 1.08 1.0 1.04", " 1.2 1.0", " 1.32 1.0 1.04"])
+    with pytest.raises(vb.FigureError, match="2 values, not 3"):
+        vb.post_supply(tmp_path)
+    write(tmp_path / "vbias_supply_dvdd.txt", [" v-sweep icell vbg", " 1.08 1.0 1.04", " 1.2 1.0 0.02", " 1.32 1.0 1.04"])
+    with pytest.raises(vb.FigureError, match="vbias_supply: vbg is 0.02 V at DVDD 1.2 V"):
         vb.post_supply(tmp_path)
 
 
@@ -314,23 +411,32 @@ def test_a_run_that_never_settles_fails():
         vb.settle_time(times, [0.0] * len(times), 0.0, 0.0, 0.0, 500e-6)
 
 
-def startup_files(folder, dead=False, taus=None, high_share=1.01, table=None):
+def startup_files(folder, dead=False, taus=None, high_share=1.01, table=None, avdd=3.3, vbg=1.04):
     """Start-up output of a generator whose ramps settle exponentially, by default with 2 us each;
-    taus gives a time constant by ramp name, and the highest AVDD gives high_share of the full scale."""
+    taus gives a time constant by (ramp name, setting), and the highest AVDD gives high_share of the
+    full scale. At avdd 3.63 V the deck runs no separate ramp to the highest AVDD."""
     cell = TARGET_CELL_A
     taus = taus or {}
-    lines = [f"dc 4 {cell * (1e-3 if dead else 1)}", f"dc_high 4 {cell * high_share}",
-             f"dc 0 {cell * 0.8}", f"dc 7 {cell * 1.15}"]
+    high_ramp = avdd < 3.63
+    lines = [f"supply {avdd}"]
+    lines += [f"dc {s} {cell * (1 + 0.05 * (s - 4)) * (1e-3 if dead else 1)} 1.04" for s in vb.SETTINGS]
+    if high_ramp:
+        lines += [f"dc_high {s} {cell * (1 + 0.05 * (s - 4)) * high_share} 1.04" for s in vb.SETTINGS]
     write(folder / "vbias_startup.txt", lines if table is None else table)
     for ramp in vb.RAMPS:
-        stop = ramp["time"] + vb.STARTUP_WINDOW_S
-        final = cell * (high_share if ramp["high"] else 1)
-        times, values = exponential(0.0, final, ramp["time"], taus.get(ramp["name"], 2e-6), stop, 0.5e-6)
-        wrdata(folder / f"vbias_startup_{ramp['name']}.txt", "icell", zip(times, values))
+        if ramp["high"] and not high_ramp:
+            continue
+        for setting in vb.SETTINGS:
+            stop = ramp["time"] + vb.STARTUP_WINDOW_S
+            final = cell * (1 + 0.05 * (setting - 4)) * (high_share if ramp["high"] else 1)
+            tau = taus.get((ramp["name"], setting), 2e-6)
+            times, values = exponential(0.0, final, ramp["time"], tau, stop, 0.5e-6)
+            write(folder / f"vbias_startup_{ramp['name']}_s{setting}.txt",
+                  [" time icell vbg", *(f" {t:.9e} {v:.9e} {vbg}" for t, v in zip(times, values))])
     times, values = exponential(cell * 0.8, cell * 1.15, 5e-6, 0.5e-6, 55e-6 - 1e-8, 1e-8)
     times2, values2 = exponential(cell * 1.15, cell * 0.8, 0.0, 0.4e-6, 50e-6, 1e-8)
     rows = list(zip(times, values)) + [(55e-6 + t, v) for t, v in zip(times2, values2)]
-    wrdata(folder / "vbias_startup_change.txt", "icell", rows)
+    write(folder / "vbias_startup_change.txt", [" time icell vbg", *(f" {t:.9e} {v:.9e} 1.04" for t, v in rows)])
 
 
 def test_startup_post(tmp_path):
@@ -338,46 +444,89 @@ def test_startup_post(tmp_path):
     figures = vb.post_startup(tmp_path)
     assert figures["tstart_1us_us"] == pytest.approx(2 * math.log(1000), rel=0.02)
     assert figures["tstart_1ms_us"] == pytest.approx(2 * math.log(1000), rel=0.02)
+    assert figures["tstart_1us_high_s7_us"] == pytest.approx(2 * math.log(1000), rel=0.02)
     assert figures["tset_up_us"] == pytest.approx(0.5 * math.log(0.35 / 1.15 / 1e-3), rel=0.01)
     assert figures["tset_down_us"] == pytest.approx(0.4 * math.log(0.35 / 0.8 / 1e-3), rel=0.01)
 
 
-@pytest.mark.parametrize("own, high", [(2e-6, 5e-6), (5e-6, 2e-6)])
-def test_startup_1us_row_takes_the_later_ramp_either_way(own, high, tmp_path):
-    startup_files(tmp_path, taus={"1us_own": own, "1us_high": high})
+@pytest.mark.parametrize("slow, fast", [(("1us_own", 0), ("1us_high", 7)), (("1us_high", 7), ("1us_own", 0)),
+                                        (("1us_own", 7), ("1us_high", 0)), (("1us_high", 0), ("1us_own", 7))])
+def test_startup_1us_row_takes_the_latest_ramp_and_setting_either_way(slow, fast, tmp_path):
+    startup_files(tmp_path, taus={slow: 5e-6, fast: 3e-6})
     figures = vb.post_startup(tmp_path)
     assert figures["tstart_1us_us"] == pytest.approx(5 * math.log(1000), rel=0.02)
-    assert figures["tstart_1us_own_us"] == pytest.approx(own * 1e6 * math.log(1000), rel=0.02)
-    assert figures["tstart_1us_high_us"] == pytest.approx(high * 1e6 * math.log(1000), rel=0.02)
+    assert figures[f"tstart_{slow[0]}_s{slow[1]}_us"] == pytest.approx(5 * math.log(1000), rel=0.02)
+    assert figures[f"tstart_{fast[0]}_s{fast[1]}_us"] == pytest.approx(3 * math.log(1000), rel=0.02)
     assert figures["tstart_1ms_us"] == pytest.approx(2 * math.log(1000), rel=0.02)
+
+
+@pytest.mark.parametrize("slow, fast", [(1, 6), (6, 1)])
+def test_startup_1ms_row_takes_the_latest_setting_either_way(slow, fast, tmp_path):
+    startup_files(tmp_path, taus={("1ms", slow): 5e-6, ("1ms", fast): 3e-6})
+    figures = vb.post_startup(tmp_path)
+    assert figures["tstart_1ms_us"] == pytest.approx(5 * math.log(1000), rel=0.02)
+    assert figures[f"tstart_1ms_s{fast}_us"] == pytest.approx(3 * math.log(1000), rel=0.02)
+    assert figures["tstart_1us_us"] == pytest.approx(2 * math.log(1000), rel=0.02)
+
+
+def test_startup_at_the_highest_avdd_runs_one_1us_ramp(tmp_path):
+    startup_files(tmp_path, avdd=3.63, taus={("1us_own", 3): 5e-6})
+    figures = vb.post_startup(tmp_path)
+    assert figures["tstart_1us_high_s3_us"] == figures["tstart_1us_own_s3_us"]
+    assert figures["tstart_1us_us"] == pytest.approx(5 * math.log(1000), rel=0.02)
+
+
+def test_startup_below_the_highest_avdd_needs_the_high_ramp(tmp_path):
+    startup_files(tmp_path)
+    (tmp_path / "vbias_startup_1us_high_s5.txt").unlink()
+    with pytest.raises(vb.FigureError, match="vbias_startup_1us_high_s5.txt: missing"):
+        vb.post_startup(tmp_path)
 
 
 def test_high_ramp_is_judged_against_the_high_supply_value(tmp_path):
     # settling to the value of the run's own AVDD, 1% away, never enters the 0.1% band of the high one
     startup_files(tmp_path)
-    lines = (tmp_path / "vbias_startup.txt").read_text().replace(f"dc_high 4 {TARGET_CELL_A * 1.01}",
-                                                                  f"dc_high 4 {TARGET_CELL_A * 1.03}")
-    (tmp_path / "vbias_startup.txt").write_text(lines)
+    path = tmp_path / "vbias_startup.txt"
+    lines = [line if not line.startswith("dc_high 4 ") else f"dc_high 4 {TARGET_CELL_A * 1.03} 1.04"
+             for line in path.read_text().splitlines()]
+    write(path, lines)
     with pytest.raises(vb.FigureError, match="never settles"):
         vb.post_startup(tmp_path)
 
 
-@pytest.mark.parametrize("table", [
-    ["dc 4 8e-6", "dc 0 6e-6", "dc 7 9e-6"],
-    ["dc 4 8e-6", "dc_high 3 8e-6", "dc 0 6e-6", "dc 7 9e-6"],
-    ["dc 4 8e-6", "dc_high 4 8e-6", "dc_high 4 8e-6", "dc 0 6e-6", "dc 7 9e-6"],
-    ["dc 4 8e-6", "dc_high 4 8e-9", "dc 0 6e-6", "dc 7 9e-6"],
-    ["dc 4 8e-6", "dc_high 4 x", "dc 0 6e-6", "dc 7 9e-6"],
+def table_lines(drop=None, extra=()):
+    cell = f"{TARGET_CELL_A:.6g}"
+    lines = ["supply 3.3"] + [f"dc {s} {cell} 1.04" for s in vb.SETTINGS] + [f"dc_high {s} {cell} 1.04" for s in vb.SETTINGS]
+    return [line for line in lines if line != drop] + list(extra)
+
+
+@pytest.mark.parametrize("table, message", [
+    (table_lines(drop="dc_high 3 7.84314e-06 1.04"), "no 'dc_high' row at setting 3"),
+    (table_lines(extra=["dc_high 3 7.84314e-06 1.04"]), "two 'dc_high' rows at setting 3"),
+    (table_lines(extra=["supply 3.3"]), "2 supply rows"),
+    (table_lines(drop="supply 3.3"), "no 'supply' rows"),
+    ([line.replace("dc_high 4 7.84314e-06", "dc_high 4 8e-09") for line in table_lines()], "no running generator"),
+    ([line.replace("dc_high 4 7.84314e-06", "dc_high 4 x") for line in table_lines()], "cannot read"),
+    ([line.replace("dc 6 7.84314e-06 1.04", "dc 6 7.84314e-06 2.95") for line in table_lines()], "vbg is 2.95 V"),
+    ([line.replace("dc 6 7.84314e-06 1.04", "dc 6 7.84314e-06") for line in table_lines()], "has 2 values"),
 ])
-def test_startup_without_one_live_high_supply_value_fails(table, tmp_path):
+def test_startup_without_one_live_value_a_setting_fails(table, message, tmp_path):
     startup_files(tmp_path, table=table)
-    with pytest.raises(vb.FigureError):
+    with pytest.raises(vb.FigureError, match=message):
         vb.post_startup(tmp_path)
 
 
 def test_startup_of_a_dead_generator_fails(tmp_path):
     startup_files(tmp_path, dead=True)
     with pytest.raises(vb.FigureError, match="no running generator"):
+        vb.post_startup(tmp_path)
+
+
+@pytest.mark.parametrize("vbg, message", [(2.95, "vbg is 2.95 V at the end of the 1us_own ramp at setting 0"),
+                                          ("nan", "not finite")])
+def test_startup_ramp_ending_outside_the_live_state_fails(vbg, message, tmp_path):
+    startup_files(tmp_path, vbg=vbg)
+    with pytest.raises(vb.FigureError, match=message):
         vb.post_startup(tmp_path)
 
 
@@ -402,12 +551,18 @@ def test_kick_just_past_the_lsb_budget():
 
 
 @pytest.mark.parametrize("lines, message", [
-    (["kick 1e-4 1e-4 1e-4 1e-4", "cell 7.8e-06 0"], "carries"),
-    (["kick 1e-4 1e-4 1e-4 1e-4", "cell -7.8e-06 9e-05"], "carries"),
-    (["kick 1e-4 1e-4 1e-4 1e-4"], "no 'cell' rows"),
-    (["kick 1e-4 1e-4 1e-4", "cell 7.8e-06 9e-05"], "has 3 values"),
-    (["kick 1e-4 1e-4 1e-4 1e-4", "kick 1e-4 1e-4 1e-4 1e-4", "cell 7.8e-06 9e-05"], "2 kick rows"),
-    (["kick 1e-4 1e-4 1e-4 1e-4", "cell 7.8e-06 inf"], "no finite values"),
+    (["kick 1e-4 1e-4 1e-4 1e-4", "cell 7.8e-06 0", LIVE_KICK], "carries"),
+    (["kick 1e-4 1e-4 1e-4 1e-4", "cell -7.8e-06 9e-05", LIVE_KICK], "carries"),
+    (["kick 1e-4 1e-4 1e-4 1e-4", LIVE_KICK], "no 'cell' rows"),
+    (["kick 1e-4 1e-4 1e-4", "cell 7.8e-06 9e-05", LIVE_KICK], "has 3 values"),
+    (["kick 1e-4 1e-4 1e-4 1e-4", "kick 1e-4 1e-4 1e-4 1e-4", "cell 7.8e-06 9e-05", LIVE_KICK], "2 kick rows"),
+    (["kick 1e-4 1e-4 1e-4 1e-4", "cell 7.8e-06 inf", LIVE_KICK], "no finite values"),
+    (["kick 1e-4 1e-4 1e-4 1e-4", "cell 7.8e-06 9e-05"], "no 'vbg' rows"),
+    (["kick 1e-4 1e-4 1e-4 1e-4", "cell 7.8e-06 9e-05", "vbg 1.04 1.04 1.04 1.04 1.04"], "has 5 values"),
+    (["kick 1e-4 1e-4 1e-4 1e-4", "cell 7.8e-06 9e-05", "vbg 1.04 1.04 1.04 3.02 1.04 1.04"],
+     "vbias_kick: vbg is 3.02 V at the end of the step up"),
+    (["kick 1e-4 1e-4 1e-4 1e-4", "cell 7.8e-06 9e-05", "vbg 1.04 0.0 1.04 1.04 1.04 1.04"],
+     "vbg is 0.0 V at the operating point above the gm step"),
 ])
 def test_kick_post_refuses_damaged_output(tmp_path, lines, message):
     write(tmp_path / "vbias_kick.txt", lines)
@@ -470,13 +625,19 @@ def test_rout_post_needs_both_settings(tmp_path):
     freq = frequencies()
     wrdata(tmp_path / "vbias_rout_vbias.txt", "z", [(f, 440.0) for f in freq])
     wrdata(tmp_path / "vbias_rout_vcasc.txt", "z", [(f, 1000.0) for f in freq])
-    wrdata(tmp_path / "vbias_rout_step.txt", "vline", [(k * 1e-8, 0.79) for k in range(1101)])
-    write(tmp_path / "vbias_rout.txt", ["dc 4 0.79"])
+    write(tmp_path / "vbias_rout_step.txt", [" time vline vbg", *(f" {k * 1e-8:.9e} 0.79 1.04" for k in range(1101))])
+    write(tmp_path / "vbias_rout.txt", ["ac 1.04 1.04", "dc 4 0.79 1.04"])
     with pytest.raises(vb.FigureError, match="not 3 and 4"):
         vb.post_rout(tmp_path)
-    write(tmp_path / "vbias_rout.txt", ["dc 4 0.79", "dc 3 0.78"])
+    write(tmp_path / "vbias_rout.txt", ["ac 1.04 1.04", "dc 4 0.79 1.04", "dc 3 0.78 1.04"])
     figures = vb.post_rout(tmp_path)
     assert figures["rout_max_ohm"] == 440.0 and figures["rcasc_max_ohm"] == 1000.0 and figures["overshoot_pct"] == 0.0
+    write(tmp_path / "vbias_rout.txt", ["ac 1.04 2.9", "dc 4 0.79 1.04", "dc 3 0.78 1.04"])
+    with pytest.raises(vb.FigureError, match="vbias_rout: vbg is 2.9 V at the operating point of the vcasc impedance"):
+        vb.post_rout(tmp_path)
+    write(tmp_path / "vbias_rout.txt", ["dc 4 0.79 1.04", "dc 3 0.78 1.04"])
+    with pytest.raises(vb.FigureError, match="no 'ac' rows"):
+        vb.post_rout(tmp_path)
 
 
 # OWN RUN

@@ -281,3 +281,95 @@ def test_loop_report_missing_or_garbled_figure_fails():
         vs.least_margins({"tt_27c": run})
     with pytest.raises(ValueError, match="not a number"):
         vs.least_margins({"tt_27c": report_run(lambda setting, loop: float("nan"))})
+
+
+# SETTING STEPS
+def step_run(overshoot_of):
+    return {vs.overshoot_name(low, high): overshoot_of(low, high) for low, high in vs.SETTING_STEPS}
+
+
+def test_setting_steps_reach_every_setting():
+    assert {high for _, high in vs.SETTING_STEPS} == set(range(8))
+    assert all(abs(high - low) == 1 for low, high in vs.SETTING_STEPS)
+    assert (1, 0) in vs.SETTING_STEPS
+
+
+@pytest.mark.parametrize("order", [(21.0, 23.5), (23.5, 21.0)])
+def test_worst_overshoot_is_the_largest_step(order):
+    run = step_run(lambda low, high: 10.0)
+    run[vs.overshoot_name(3, 4)] = order[0]
+    run[vs.overshoot_name(1, 0)] = order[1]
+    value, step = vs.worst_overshoots({"tt_27c": run})["tt_27c"]
+    assert value == max(order)
+    assert step == ((3, 4) if order[0] > order[1] else (1, 0))
+
+
+def test_worst_overshoot_keeps_each_condition_apart():
+    rows = vs.worst_overshoots({"a": step_run(lambda low, high: 12.0), "b": step_run(lambda low, high: 0.0)})
+    assert rows["a"][0] == 12.0 and rows["b"][0] == 0.0
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, "20", -1.0])
+def test_garbled_overshoot_fails(value):
+    run = step_run(lambda low, high: 10.0)
+    run[vs.overshoot_name(5, 6)] = value
+    with pytest.raises(ValueError, match="tt_27c"):
+        vs.worst_overshoots({"tt_27c": run})
+
+
+def test_missing_overshoot_fails():
+    run = step_run(lambda low, high: 10.0)
+    del run[vs.overshoot_name(1, 0)]
+    with pytest.raises(ValueError, match=vs.overshoot_name(1, 0)):
+        vs.worst_overshoots({"tt_27c": run})
+
+
+def test_report_limits_just_past_and_at():
+    margins = {"tt_27c": ({loop: vs.PHASE_MARGIN_MIN_DEG for loop in vbias.LOOPS}, 2.0)}
+    overshoots = {"tt_27c": (vs.OVERSHOOT_MAX_PCT, (3, 4))}
+    assert vs.report_failures(margins, overshoots) == []
+    margins["tt_27c"][0]["vbias_stage"] = vs.PHASE_MARGIN_MIN_DEG - 0.01
+    overshoots["tt_27c"] = (vs.OVERSHOOT_MAX_PCT + 0.01, (3, 4))
+    failures = vs.report_failures(margins, overshoots)
+    assert len(failures) == 2
+    assert "vbias_stage" in failures[0] and "3 to 4" in failures[1]
+
+
+# OVERSHOOT DECK AND ITS FILES
+class FakeKit:
+    def block_lines(self, process, extreme):
+        return [f".lib models.lib {process}_{extreme}"]
+
+
+def test_overshoot_deck_steps_every_bit(point, spec):
+    job = vs.overshoot_job(FakeKit(), point, spec.corners[0], "* cells")
+    assert job.deck.count("\ntran ") == len(vs.SETTING_STEPS)
+    assert job.deck.count("\nop\n") == 8
+    edge = vs.vbias_benches.STEP["at"] + vs.vbias_benches.STEP["edge"]
+    dvdd = spec.corners[0].dvdd
+    assert f"alter @vb2[pwl] = [ 0 0 1e-06 0 {vs._number(edge)} {dvdd} 1 {dvdd} ]" in job.deck
+    assert f"alter @vb0[pwl] = [ 0 {dvdd} 1e-06 {dvdd} {vs._number(edge)} 0 1 0 ]" in job.deck
+
+
+def write_step(folder, low, high, before, after, peak):
+    times = [index * 1e-8 for index in range(1101)]
+    values = [before if time < 1e-6 else (after + (after - before) * peak if time < 2e-6 else after) for time in times]
+    lines = [" time vline"] + [f" {time:.8e} {value:.8e}" for time, value in zip(times, values)]
+    (folder / vs.overshoot_file(low, high)).write_text("\n".join(lines) + "\n")
+
+
+def test_overshoot_figures_from_the_files(tmp_path):
+    volts = {setting: 0.78 + 0.005 * setting for setting in range(8)}
+    (tmp_path / vs.OVERSHOOT_TABLE).write_text("".join(f"dc {setting} {value}\n" for setting, value in volts.items()))
+    for low, high in vs.SETTING_STEPS:
+        write_step(tmp_path, low, high, volts[low], volts[high], 0.2 if (low, high) == (3, 4) else 0.0)
+    figures = vs.overshoot_figures(tmp_path)
+    assert figures[vs.overshoot_name(3, 4)] == pytest.approx(20.0, rel=1e-6)
+    assert figures[vs.overshoot_name(1, 0)] == 0.0
+
+    (tmp_path / vs.overshoot_file(6, 7)).unlink()
+    with pytest.raises(vs.vbias_benches.FigureError, match=vs.overshoot_file(6, 7)):
+        vs.overshoot_figures(tmp_path)
+    (tmp_path / vs.OVERSHOOT_TABLE).write_text("dc 0 0.78\ndc 1 0.785\n")
+    with pytest.raises(vs.vbias_benches.FigureError, match="setting"):
+        vs.overshoot_figures(tmp_path)

@@ -11,7 +11,7 @@ PORTS = ("vbias", "vcasc", "bias2", "bias1", "bias0", "avdd", "dvdd", "vss")
 # loop-break points of the probe copy, each brought out as two ports: the net that drives the loop
 # and the net it drives
 LOOPS = {
-    "bandgap": ("vbg_drive", "vbg"),
+    "bandgap": ("lift_drive", "lift"),
     "replica": ("rep_drive", "rep"),
     "vbias_stage": ("drain", "drain_gate"),
     "vcasc_stage": ("casc_drain", "casc_drain_gate"),
@@ -26,7 +26,7 @@ TABLES = {
     "capacitors": ("Ccompensate", "Cstart", "Crep", "Cfilter", "Czero", "Ccasc"),
     "units": ("Mleg", "Mlegcascode"),
     "mos": ("Mcascodesmall", "Mcascodebig", "Mmirror", "Mdriver", "Mdrivercascode", "Mshift", "Mpullup", "Mdump",
-            "Mdump2", "Mlegnbias", "Mcascodenbias", "Mstack", "Mnbias", "Msinkpbias", "Mpbias",
+            "Mdump2", "Mlegnbias", "Mcascodenbias", "Mlift", "Mnbias", "Msinkpbias", "Mpbias",
             "Msinkcascode", "Mcascodegate", "Mstartload", "Mstartsense", "Mstartdrive", "Mtarget_sink", "Mtail",
             "Minput", "Mfold", "Mfold_sink", "Mshift_follower", "Mshift_sink", "Mfollower", "Mshunt", "Msink",
             "Mcasc_source", "Mcasc_diode", "Mcasc_follower", "Mcasc_shunt", "Mcasc_sink"),

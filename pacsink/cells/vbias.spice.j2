@@ -23,11 +23,11 @@ X{{ name }} {{ plus }} {{ minus }} cap_cmim w={{ p.w_um | um }}u l={{ p.l_um | u
 {{- mos("M" ~ name, drain, "drive", "avdd", "avdd", "pmos", "Mleg", w=cell.Mleg.w_um * units, ng=units) }}
 {{- mos("M" ~ name ~ "cascode", cascode_drain, "cascode", drain, "avdd", "pmos", "Mlegcascode", w=cell.Mlegcascode.w_um * units, ng=units) }}
 {%- endmacro %}
-{%- set vbg_drive = "vbg_drive" if probe else "vbg" %}
+{%- set lift_drive = "lift_drive" if probe else "lift" %}
 {%- set rep_drive = "rep_drive" if probe else "rep" %}
 {%- set drain_gate = "drain_gate" if probe else "drain" %}
 {%- set casc_drain_gate = "casc_drain_gate" if probe else "casc_drain" %}
-.subckt {{ name }} vbias vcasc bias2 bias1 bias0 avdd dvdd vss{% if probe %} vbg_drive vbg rep_drive rep drain drain_gate casc_drain casc_drain_gate{% endif %}
+.subckt {{ name }} vbias vcasc bias2 bias1 bias0 avdd dvdd vss{% if probe %} lift_drive lift rep_drive rep drain drain_gate casc_drain casc_drain_gate{% endif %}
 
 * BANDGAP CORE
 XQsmall collector_low vbg emitter vss npn13G2 Nx={{ cell.Qsmall.nx }}
@@ -39,9 +39,11 @@ XQbig{{ index }} drive_low vbg emitter_big vss npn13G2 Nx={{ cell.Qbig.nx }}
 
 * COLLECTOR CASCODES
 * They hold both collectors near vbg. With the collectors on the mirror the npn avalanche current
-* flows into vbg and moves the reference current by about 1% over AVDD.
-{{- mos("Mcascodesmall", "collector", "ncascode", "collector_low", "vss", "nmos", "Mcascodesmall") }}
-{{- mos("Mcascodebig", "drive", "ncascode", "drive_low", "vss", "nmos", "Mcascodebig") }}
+* flows into vbg and moves the reference current by about 1% over AVDD. Their gate is the top of
+* Mlift, so the collectors sit one gate drop less one cascode drop above vbg in every state. A gate
+* at a fixed level let a fast AVDD ramp leave vbg above the collectors, where both npn saturate.
+{{- mos("Mcascodesmall", "collector", "lift", "collector_low", "vss", "nmos", "Mcascodesmall") }}
+{{- mos("Mcascodebig", "drive", "lift", "drive_low", "vss", "nmos", "Mcascodebig") }}
 
 * CORE MIRROR
 {{- mos("Mmirror1", "collector", "collector", "avdd", "avdd", "pmos", "Mmirror") }}
@@ -51,7 +53,8 @@ XQbig{{ index }} drive_low vbg emitter_big vss npn13G2 Nx={{ cell.Qbig.nx }}
 * BASE DRIVER AND CONVERSION RESISTOR
 * The driver current is vbg over the conversion string; the trim segment sets the nominal current.
 {{- mos("Mdriver", "drive_source", "drive", "avdd", "avdd", "pmos", "Mdriver") }}
-{{- mos("Mdrivercascode", vbg_drive, "cascode", "drive_source", "avdd", "pmos", "Mdrivercascode") }}
+{{- mos("Mdrivercascode", lift_drive, "cascode", "drive_source", "avdd", "pmos", "Mdrivercascode") }}
+{{- mos("Mlift", "lift", "lift", "vbg", "vss", "nmos", "Mlift") }}
 {{- string("Rconvert", "vbg", "convert_trim", "Rconvert") }}
 {{- rppd("Rconvert_trim", "convert_trim", "vss", "Rconvert_trim") }}
 
@@ -63,6 +66,8 @@ XQbig{{ index }} drive_low vbg emitter_big vss npn13G2 Nx={{ cell.Qbig.nx }}
 
 * SETTING LEVEL SHIFTERS
 * A high bit pulls its select line low, which turns the dump switch off and adds the leg to rep.
+* The pull-ups are short enough that on a carry (3 to 4) the old legs leave rep within a few ns of
+* the new one entering, since the charge of the overlap adds to the step of vbias.
 {%- for bit in range(3) %}
 {{- mos("Mshift" ~ bit, "select" ~ bit, "bias" ~ bit, "vss", "vss", "nmos", "Mshift") }}
 {%- endfor %}
@@ -76,10 +81,8 @@ XQbig{{ index }} drive_low vbg emitter_big vss npn13G2 Nx={{ cell.Qbig.nx }}
 {{- mos("Mdump2", "leg2", "select2", "vss", "vss", "nmos", "Mdump2") }}
 
 * BIAS OUTPUTS
-* The stacked diode gives the gate of the collector cascodes.
 {{- mos("Mlegnbias", "leg_nbias", "drive", "avdd", "avdd", "pmos", "Mlegnbias") }}
-{{- mos("Mcascodenbias", "ncascode", "cascode", "leg_nbias", "avdd", "pmos", "Mcascodenbias") }}
-{{- mos("Mstack", "ncascode", "ncascode", "nbias", "vss", "nmos", "Mstack") }}
+{{- mos("Mcascodenbias", "nbias", "cascode", "leg_nbias", "avdd", "pmos", "Mcascodenbias") }}
 {{- mos("Mnbias", "nbias", "nbias", "vss", "vss", "nmos", "Mnbias") }}
 {{- mos("Msinkpbias", "pbias", "nbias", "vss", "vss", "nmos", "Msinkpbias") }}
 {{- mos("Mpbias", "pbias", "pbias", "avdd", "avdd", "pmos", "Mpbias") }}
@@ -106,6 +109,9 @@ Xreplica{{ index }} {{ rep_drive }} vbias_replica vcasc vss vss vss dvdd vss ice
 * REPLICA GATE FILTER
 * The replica gates take vbias through a slow filter whose other side is the loop signal at shift,
 * so a kick on the line reaches the replicas spread over microseconds and the loop hardly answers it.
+* Cfilter must be large against the replica gates and the resistor's own capacitance. Inside the loop
+* the replicas see shift through that divider, so on a setting step the line moves by its inverse
+* more than the replicas need and then relaxes with the filter.
 {{- rppd("Rfilter", "vbias", "vbias_replica", "Rfilter") }}
 {{- cmim("Cfilter", "vbias_replica", "shift", "Cfilter") }}
 

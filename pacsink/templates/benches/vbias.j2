@@ -15,12 +15,22 @@
 
 {% macro dut(bits="bias2 bias1 bias0") -%}
 xdut vbias vcasc {{ bits }} avdd dvdd 0 vbias
-* The bandgap also has states without current, so every operating point starts near the live one.
+* The bandgap also has states without current, so every operating point starts from the live one.
 * The 1 TOhm shunts on every node let the operating points of the extracted cell converge without
 * ngspice's transient fallback, which can stop before the replica filter has settled; they load the
 * highest-impedance node, rep (about 10 MOhm), by 1e-5.
 .option rshunt=1e12
-.nodeset v(vbias)={{ fmt(nodeset.vbias) }} v(vcasc)={{ fmt(nodeset.vcasc) }} v(xdut.vbg)={{ fmt(nodeset.vbg) }}
+.nodeset {% for node, value in nodeset.items() %}{{ node }}={{ value }}{{ " " if not loop.last }}{% endfor %}
+{%- endmacro %}
+
+{#- The setting as one voltage, vset, decoded into bias[2:0] at the DVDD level, so that a DC sweep
+    steps through the settings. vb2 to vb0 add the bit edges of a transient on top. #}
+{% macro setting_sources(value=0) -%}
+vset vset 0 {{ value }}
+{%- for bit in (2, 1, 0) %}
+bbit{{ bit }} bit{{ bit }} 0 v = v(dvdd) * (floor((v(vset) + 0.5) / {{ 2 ** bit }}) - 2 * floor((v(vset) + 0.5) / {{ 2 ** (bit + 1) }}))
+vb{{ bit }} bias{{ bit }} bit{{ bit }} dc 0 pwl(0 0 1 0)
+{%- endfor %}
 {%- endmacro %}
 
 {#- One real cell stands for the matrix. The current-controlled sources draw from each line
@@ -60,15 +70,21 @@ let avdd_v = @va[dc]
 let dvdd_v = @vd[dc]
 {%- endmacro %}
 
-{#- bias[2:0] as DC levels for one setting #}
-{% macro setting(value) -%}
-alter vb2 dc = {{ level(value, 2) }}
-alter vb1 dc = {{ level(value, 1) }}
-alter vb0 dc = {{ level(value, 0) }}
+{#- Rows of a DC sweep into a table, one echo line a point: tag, the fixed fields, then the vectors #}
+{% macro rows(tag, fields, vectors, path) -%}
+let point = 0
+while point < length({{ vectors[0] }})
+{%- for vector in vectors %}
+let row_{{ loop.index }} = {{ vector }}[point]
+{%- endfor %}
+echo "{{ tag }}{% for field in fields %} {{ field }}{% endfor %}{% for vector in vectors %} $&row_{{ loop.index }}{% endfor %}" >> {{ path }}
+let point = point + 1
+end
 {%- endmacro %}
 
-{% macro level(value, bit) -%}
-{{ "dvdd_v" if value // 2 ** bit % 2 else "0" }}
+{#- vbg at the end of the transient just run #}
+{% macro last(name, vector) -%}
+let {{ name }} = {{ vector }}[length({{ vector }}) - 1]
 {%- endmacro %}
 
 {#- PWL of one bit through a list of setting changes (time, setting), at the DVDD level #}

@@ -14,7 +14,7 @@ i{{ name }} 0 {{ nets[0] }} dc 0 ac 0
 * The same start as the generator's benches: 1 TOhm shunts and the live bandgap state. The sparse
 * solver stays the default one: with KLU the operating points came out NaN at tt and 27 C.
 .option rshunt=1e12
-.nodeset v(vbias)={{ fmt(vbias) }} v(vcasc)={{ fmt(vcasc) }} v(vbg)={{ fmt(vbg) }}
+.nodeset v(vbias)={{ fmt(vbias) }} v(vcasc)={{ fmt(vcasc) }} v(xdut.vbg)={{ fmt(vbg) }}
 
 * MATRIX AT CODE 255
 * One cell and current-controlled copies of its gate currents stand for the 255 cells on the lines.
