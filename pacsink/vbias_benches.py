@@ -62,11 +62,13 @@ RUNNING_SHARE = 0.5  # a DC full scale below half the nominal one is no running 
 # Each ramp ends at the run's own AVDD, and the 1 us ramp once more at the highest AVDD of the
 # specification, where the bandgap once held a second state (npn saturated, vbg near AVDD) at -40 C.
 # Every setting starts on every ramp, and each row takes the latest start.
-# The npn stalls a coarse transient ("timestep too small" on xqsmall or the big npn). A 1 us ramp
-# passes with 1 us steps at reltol 1e-4, but not at 1e-3. Halfway up a 1 ms ramp, steps of 1 us
-# stalled at some settings under either rule and reltol, so that ramp keeps its 100 ns steps.
-RAMPS = ({"name": "1us_own", "time": 1e-6, "step": 100e-9, "max_step": 1e-6, "reltol": 1e-4, "high": False},
-         {"name": "1us_high", "time": 1e-6, "step": 100e-9, "max_step": 1e-6, "reltol": 1e-4, "high": True},
+# The npn stalls a coarse transient ("timestep too small" on xqsmall or the big npn). The 1 us ramp
+# needs reltol 1e-4 (1e-3 stalls), and steps of at most 250 ns: with 1 us steps it stalled 41 to 54 us
+# after the ramp at all 8 settings on the schematic at ff_cold, -40 C (own run of a design point with
+# four Czero), and with 250 ns or with trtol 1 it passed. Halfway up a 1 ms ramp, steps of 250 ns to
+# 5 us stalled at some corner under either rule and reltol, so that ramp keeps its 100 ns steps.
+RAMPS = ({"name": "1us_own", "time": 1e-6, "step": 100e-9, "max_step": 250e-9, "reltol": 1e-4, "high": False},
+         {"name": "1us_high", "time": 1e-6, "step": 100e-9, "max_step": 250e-9, "reltol": 1e-4, "high": True},
          {"name": "1ms", "time": 1e-3, "step": 100e-9, "max_step": 100e-9, "reltol": 1e-3, "high": False})
 STARTUP_WINDOW_S = 150e-6  # past the end of the ramp, beyond the 100 us row
 CHANGE = {"low": 0, "high": 7, "up": 5e-6, "down": 55e-6, "stop": 105e-6, "edge": 1e-9, "step": 10e-9,

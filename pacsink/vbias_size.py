@@ -535,7 +535,7 @@ def run(args, log=print):
 def record(command, result, point, worsts, evaluator, elapsed, path):
     lines = ["# Sizing run of the Vbias generator", "",
              f"Made by `{command}` in {elapsed:.0f} s with {evaluator.workers} ngspice runs at a time "
-             f"({evaluator.count} runs, the rest from the cache). The point was written to `{path}`.", ""]
+             f"({evaluator.count} runs, the rest from the cache). The point was written to `{design.relative(path)}`.", ""]
     if result is not None:
         lines += [f"NSGA-II with seed {result.seed} evaluated {len(result.evaluations)} points. "
                   + (f"The first feasible point was evaluation {result.first_feasible}, and the front holds "

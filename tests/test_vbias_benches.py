@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -12,6 +13,7 @@ import pytest
 from pacsink import cells, design, ngspice, startpoint
 from pacsink import vbias_benches as vb
 from pacsink.cells import icell as icell_cell
+from pacsink.cells import vbias as vbias_cell
 
 CASES = Path(__file__).resolve().parent / "cases"
 FAULTS = Path(__file__).resolve().parent / "faults"
@@ -81,8 +83,8 @@ def test_every_deck_is_written(tmp_path):
         assert "xdut vbias vcasc " in text and "xcell iout vbias_cell vcasc_cell row_n dvdd dvdd dvdd 0 icell" in text
         assert "fgate vbias 0 vgate 254" in text and "fcgate vcasc 0 vcgate 254" in text
         assert "rload nload iout 255000" in text and "cload iout 0 1.96078e-14" in text
-        assert ".nodeset v(vbias)=0.7876 v(vcasc)=1.4846 v(xdut.vbg)=1.0413 v(xdut.lift)=2.1463" in text
-        assert "v(xdut.rep)={vdd-1.0093}" in text
+        assert ".nodeset v(vbias)={min(0.7876,vdd)} v(vcasc)={min(1.4846,vdd)} v(xdut.vbg)={min(1.0413,vdd)}" in text
+        assert "v(xdut.rep)={max(vdd-1.0093,0)}" in text
         assert ".lib" not in text and ".include" not in text and ".temp" not in text
 
 
@@ -100,11 +102,17 @@ def test_settings_and_steps_reach_the_bits():
     assert "vb1 bias1 bit1 dc 0 pwl(0 0 1 0)" in quiescent
     assert quiescent.count("\nop\n") == 8 and "alter vset dc = 7\nop\n" in quiescent
     assert "xdut vbias vcasc dvdd 0 0 avdd dvdd 0 vbias" in decks["vbias_supply"]
-    assert decks["vbias_fullscale"].count("\nop\n") == 1 + 8 and "alter vset dc = 7\nforeach avdd_point 2.97 3.3 3.63" in decks["vbias_fullscale"]
+    fullscale = decks["vbias_fullscale"]
+    assert fullscale.count("\nop\n") == 1 and fullscale.count("dc va 2.97 3.63 0.33") == 8
+    assert "alter vset dc = 7\ndc va 2.97 3.63 0.33" in fullscale and "foreach temp_c -40 27 125" in fullscale
     startup = decks["vbias_startup"]
     assert "alter @vb0[pwl] = [ 0 0 5e-06 0 5.001e-06 $&dvdd_v 5.5e-05 $&dvdd_v 5.5001e-05 0 1 0 ]" in startup
     stop = 1e-3 + vb.STARTUP_WINDOW_S
     assert "alter @va[pwl] = [ 0 0 0.001 $&avdd_v ]" in startup and f"tran 1e-07 {vb.number(stop)} 0 1e-07" in startup
+    # both 1 us ramps at each of the 8 settings take steps of at most 250 ns
+    assert startup.count(f"tran 1e-07 {vb.number(1e-6 + vb.STARTUP_WINDOW_S)} 0 2.5e-07") == 16
+    # and every transient after each reset keeps gear with the tight truncation-error tolerance
+    assert startup.count("\noption method=gear trtol=1\n") == 3 and startup.count("reset\n") == 2
     for setting in vb.SETTINGS:
         assert f"alter vset dc = {setting}\n" in startup
         assert f"wrdata vbias_startup_1us_high_s{setting}.txt icell vbg" in startup
@@ -199,22 +207,57 @@ def old_core_netlist(folder, point):
     return path
 
 
-@pytest.mark.xfail(raises=ngspice.SimulationError, strict=True,
-                   reason="the transient's operating point with vbg held at 3.0 V fails in this deck (timestep too "
-                          "small on xqsmall), although a plain deck of the old core keeps the saturated state so")
-def test_saturated_generator_fails_the_live_check(tmp_path, kit):
-    # The old core keeps vbg near AVDD once it is there. The deck's transients start from vbg held at
-    # 3.0 V, the state that a 1 us ramp to 3.63 V left at -40 C.
-    values = design.load(design.DESIGN_FILE)
-    netlist = old_core_netlist(tmp_path, values)
-    (tmp_path / "icell.spice").write_text(icell_cell.render(values))
+SATURATED_FILE = CASES / "vbias_saturated_state.toml"
+
+
+def saturated_nodes(netlist):
+    """The saturated state's node voltages, for the nodes that the generator's netlist has."""
+    nodes = tomllib.loads(SATURATED_FILE.read_text())["nodes"]
+    nets = set(netlist.read_text().split())
+    return {node: volts for node, volts in nodes.items() if not node.startswith("xdut.") or node[5:] in nets}
+
+
+def run_forced_rout(folder, kit, values, netlist):
+    """The vbias_rout deck at tt, -40 C and AVDD 3.63 V, forced into the saturated state; the run's folder."""
+    (folder / "icell.spice").write_text(icell_cell.render(values))
     condition = startpoint.corner(startpoint.read_specification(vb.LIMITS_FILE), "tt")
     condition = dataclasses.replace(condition, temp=-40.0, avdd=3.63)
-    own = vb.own_setup(kit, condition, [tmp_path / "icell.spice", netlist])
-    deck = vb.render_decks(values, own=own)["vbias_rout"].replace("\n.control\n", "\n.ic v(xdut.vbg)=3.0\n.control\n")
-    ngspice.run(deck, tmp_path / "run", kit)
+    own = vb.own_setup(kit, condition, [folder / "icell.spice", netlist])
+    deck = vb.render_decks(values, own=own)["vbias_rout"]
+
+    # The saturated state replaces the deck's nodeset, which also names lift, a node the old core lacks
+    # (ngspice stops on it). The nodeset alone does not hold the state: Newton does not converge from it,
+    # and dynamic gmin stepping lands in the live state (vbg 1.0405 V at every operating point of this deck,
+    # and of vbias_quiescent and vbias_kick, on the old core). So an .ic of the same nodes starts the
+    # setting step's transient in the state, and the post reads vbg at its end, 11 us later.
+    nodes = " ".join(f"v({node})={volts}" for node, volts in saturated_nodes(netlist).items())
+    deck, count = re.subn(r"^\.nodeset .*$", lambda _: f".nodeset {nodes}", deck, flags=re.M)
+    assert count == 1
+    deck = deck.replace("\n.control\n", f"\n.ic {nodes}\n.control\n", 1)
+
+    ngspice.run(deck, folder / "run", kit)
+    return folder / "run"
+
+
+def test_saturated_generator_fails_the_live_check(tmp_path, kit):
+    # The old core stays in the state: it starts at the stored vbg of 3.0405 V and ends the setting step above 3 V.
+    values = design.load(design.DESIGN_FILE)
+    run = run_forced_rout(tmp_path, kit, values, old_core_netlist(tmp_path, values))
     with pytest.raises(vb.FigureError, match=r"vbias_rout: vbg is 3\.\d+ V at the end of the setting step"):
-        vb.post_rout(tmp_path / "run")
+        vb.post_rout(run)
+
+
+def test_present_core_leaves_the_forced_saturated_state(tmp_path, kit):
+    values = design.load(design.DESIGN_FILE)
+    netlist = tmp_path / "vbias.spice"
+    netlist.write_text(vbias_cell.render(values))
+    run = run_forced_rout(tmp_path, kit, values, netlist)
+
+    # The transient starts in the state, and vbg is live again after 0.23 us. The post's live check reads
+    # vbg only: vbias still slews at the end (in an own run 13.7 uA a cell at 7 us, 4.17 uA at 11 us).
+    _, _, vbgs = vb.read_columns(run / vb.DATA["vbias_rout"]["step"], "vline", "vbg")
+    assert vbgs[0] == pytest.approx(saturated_nodes(netlist)["xdut.vbg"], abs=1e-3)
+    assert vb.post_rout(run)["rout_max_ohm"] > 0
 
 
 # TRIMMED FULL SCALE

@@ -1,4 +1,5 @@
 import copy
+import re
 from collections import Counter
 
 import jinja2
@@ -110,7 +111,7 @@ def test_device_count_by_model(netlist):
     counts = Counter(model for _, _, model, _ in instances(netlist))
     assert counts["npn13G2"] == 9
     assert counts["rppd"] == 39
-    assert counts["cap_cmim"] == 6
+    assert counts["cap_cmim"] == 8  # Ccompensate, Cstart, Crep, Cfilter, Ccasc and Czero1 to Czero3
     assert counts["icell"] == 3
 
 
@@ -192,6 +193,19 @@ def test_start_file_without_a_device_fails(generator, tmp_path):
     path = tmp_path / "vbias_start.toml"
     path.write_text(vbias.START_FILE.read_text().replace("[Mshunt]", "[Mshunt_old]"))
     with pytest.raises(design.DesignError, match="Mshunt"):
+        vbias.start_sizes(path)
+
+
+@pytest.mark.parametrize("count", ["count = 0", "count = 2.5", "# no count"])
+def test_split_capacitor_needs_a_whole_count(tmp_path, count):
+    path = tmp_path / "vbias_start.toml"
+    text = vbias.START_FILE.read_text()
+    start = text.index("[Czero]\n")
+    end = text.index("\n[", start)
+    block = re.sub(r"^count = \d+$", count, text[start:end], flags=re.M)
+    assert block != text[start:end]
+    path.write_text(text[:start] + block + text[end:])
+    with pytest.raises(design.DesignError, match="Czero: count"):
         vbias.start_sizes(path)
 
 

@@ -23,7 +23,9 @@ TABLES = {
     "counted": (("Qbig", ("nx", "count")), ("Qsmall", ("nx",)), ("replica", ("count",))),
     "strings": ("Rptat", "Rsum", "Rconvert"),
     "resistors": ("Rconvert_trim", "Rfilter", "Rtarget", "Rzero", "Rdrain", "Rcasc_offset", "Rcasc_drain"),
-    "capacitors": ("Ccompensate", "Cstart", "Crep", "Cfilter", "Czero", "Ccasc"),
+    "capacitors": ("Ccompensate", "Cstart", "Crep", "Cfilter", "Ccasc"),
+    # capacitors drawn as count equal devices in parallel, since one MIM device may not exceed 5625 um2 (MIM.g)
+    "split_capacitors": ("Czero",),
     "units": ("Mleg", "Mlegcascode"),
     "mos": ("Mcascodesmall", "Mcascodebig", "Mmirror", "Mdriver", "Mdrivercascode", "Mshift", "Mpullup", "Mdump",
             "Mdump2", "Mlegnbias", "Mcascodenbias", "Mlift", "Mnbias", "Msinkpbias", "Mpbias",
@@ -46,12 +48,16 @@ def check(sizes, origin="vbias"):
     wanted = {name: keys for name, keys in TABLES["counted"]}
     wanted.update({name: ("w_um", "l_um", "segments") for name in TABLES["strings"]})
     wanted.update({name: ("w_um", "l_um") for name in TABLES["resistors"] + TABLES["capacitors"] + TABLES["units"]})
+    wanted.update({name: ("w_um", "l_um", "count") for name in TABLES["split_capacitors"]})
     wanted.update({name: ("w_um", "l_um", "ng") for name in TABLES["mos"]})
     for name, keys in wanted.items():
         if not isinstance(sizes.get(name), dict):
             raise design.DesignError(f"{origin}: no [{name}] table")
         for key in keys:
             _positive(sizes[name], key, f"{origin}.{name}")
+    for name in TABLES["split_capacitors"]:
+        if not isinstance(sizes[name]["count"], int):
+            raise design.DesignError(f"{origin}.{name}: count is {sizes[name]['count']!r}, not a whole number")
 
 
 def start_sizes(path=START_FILE):

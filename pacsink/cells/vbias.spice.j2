@@ -133,7 +133,9 @@ Xreplica{{ index }} {{ rep_drive }} vbias_replica vcasc vss vss vss dvdd vss ice
 
 * LOOP ZERO
 {{- rppd("Rzero", "amp_out", "zero", "Rzero") }}
-{{- cmim("Czero", "zero", "vss", "Czero") }}
+{%- for index in range(1, cell.Czero.count + 1) %}
+{{- cmim("Czero" ~ index, "zero", "vss", "Czero") }}
+{%- endfor %}
 
 * FILTER DRIVE
 {{- mos("Mshift", "avdd", "amp_out", "shift", "vss", "nmos", "Mshift_follower") }}

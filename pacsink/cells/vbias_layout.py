@@ -76,10 +76,13 @@ def plan(circuit):
     legs = ["XMdriver", "XMlegbase", "XMleg0", "XMleg1", "XMleg2"]
     cascodes = ["XMdrivercascode", "XMlegbasecascode", "XMleg0cascode", "XMleg1cascode", "XMleg2cascode"]
 
+    # the loop zero's capacitors fill the first row, and the last of them leads the second
+    zero = members(circuit, "XCzero")
+
     rows = [
         # capacitors
-        Row(["XCzero", "XCrep"], gap=CAP_GAP),
-        Row(["XCfilter", "XCcompensate", "XCstart", "XCcasc"], gap=CAP_GAP),
+        Row(zero[:-1] + ["XCrep"], gap=CAP_GAP),
+        Row(zero[-1:] + ["XCfilter", "XCcompensate", "XCstart", "XCcasc"], gap=CAP_GAP),
         # setting, start-up and bias
         Row(["XMshift0", "XMshift1", "XMshift2", "XMdump0", "XMdump1", "XMdump2",
              "XMstartsense", "XMstartdrive", "XMstartcascode", "XMlift", "XMnbias", "XMsinkpbias",

@@ -1,6 +1,6 @@
 # Sizing run
 
-Made by `python -m pacsink.size --report runs/size.md --infeasible-out runs/size/least_infeasible.toml` in 495 s with 8 ngspice runs at a time (6520 runs, the rest from the cache). The point was written to `/work/main/design/csdac8.toml`.
+Made by `python -m pacsink.size --report runs/size.md --infeasible-out runs/size/least_infeasible.toml` in 495 s with 8 ngspice runs at a time (6520 runs, the rest from the cache). The point was written to `design/csdac8.toml`.
 
 NSGA-II with seed 1 evaluated 480 points. The first feasible point was evaluation 209, and the front holds 48 points.
 
