@@ -240,7 +240,7 @@ def run_forced_rout(folder, kit, values, netlist):
 
 
 def test_saturated_generator_fails_the_live_check(tmp_path, kit):
-    # The old core stays in the state: it starts at the stored vbg of 3.0405 V and ends the setting step above 3 V.
+    # The old core stays in the state: it starts at the stored vbg of 3.0388 V and ends the setting step above 3 V.
     values = design.load(design.DESIGN_FILE)
     run = run_forced_rout(tmp_path, kit, values, old_core_netlist(tmp_path, values))
     with pytest.raises(vb.FigureError, match=r"vbias_rout: vbg is 3\.\d+ V at the end of the setting step"):
@@ -254,7 +254,7 @@ def test_present_core_leaves_the_forced_saturated_state(tmp_path, kit):
     run = run_forced_rout(tmp_path, kit, values, netlist)
 
     # The transient starts in the state, and vbg is live again after 0.23 us. The post's live check reads
-    # vbg only: vbias still slews at the end (in an own run 13.7 uA a cell at 7 us, 4.17 uA at 11 us).
+    # vbg only: vbias still slews at the end (in an own run at an earlier design point, 13.7 uA a cell at 7 us and 4.17 uA at 11 us).
     _, _, vbgs = vb.read_columns(run / vb.DATA["vbias_rout"]["step"], "vline", "vbg")
     assert vbgs[0] == pytest.approx(saturated_nodes(netlist)["xdut.vbg"], abs=1e-3)
     assert vb.post_rout(run)["rout_max_ohm"] > 0

@@ -15,7 +15,7 @@ The unit cell (`icell`) stacks an hv NMOS sink (gate on vbias), a switch driven 
 
 ## State
 
-The unit cell and its row-end dummy are drawn from the design point of the sizing search (sink 6.95/1.6 um, switch 6.85/0.45 um, cascode 2.5/0.9 um, vcasc 0.73 V above vbias), clean in the kit's DRC and in LVS, and extracted. The search meets every row it holds over the corners, and the extracted unit cell meets its own rows for the unit current at 1.3 V, the drain margin of the sink, the off current, the supply-order hold, the load bow and its iout capacitance (3.46 fF at worst against 3.7 fF). It misses its output impedance above 2.8 V (avalanche in the hv cascode), its output impedance at 0.77 V at ff and at tt and 125 C, and the unit current at AVDD. These rows are recorded out of reach after three attempts each and stand on the pending list with their figures. The Vbias generator (`vbias`: a Brokaw bandgap of npn13G2 devices converted to a current in rppd, eight settings, a replica loop of three unit cells and a vcasc generator) is sized by its own search stage, drawn, and clean in DRC and LVS. Its own rows on the extracted cell are listed in doc/vbias.md, and those it misses stand on the pending list. The matrix, the encoders and the assembled channel are not built yet. Every specification row, cell, fault, own check and view that is still missing stands in `signoff/pending` with its reason, and CI prints that list.
+The unit cell and its row-end dummy are drawn from the design point of the sizing search (sink 6.95/1.6 um, switch 6.85/0.45 um, cascode 2.5/0.9 um, vcasc 0.73 V above vbias), clean in the kit's DRC and in LVS, and extracted. The search meets every row it holds over the corners, and the extracted unit cell meets its own rows for the unit current at 1.3 V, the drain margin of the sink, the off current, the supply-order hold, the load bow and its iout capacitance (3.46 fF at worst against 3.7 fF). It misses its output impedance above 2.8 V (avalanche in the hv cascode), its output impedance at 0.77 V at ff and at tt and 125 C, and the unit current at AVDD. These rows are recorded out of reach after three attempts each and stand on the pending list with their figures. The Vbias generator (`vbias`: a Brokaw bandgap of npn13G2 devices converted to a current in rppd, eight settings, a replica loop of three unit cells and a vcasc generator) is sized by its own search stage, drawn, and clean in DRC and LVS. Its own rows on the extracted cell are listed in its design note (Vbias generator, section Figures), and those it misses stand on the pending list. The matrix, the encoders and the assembled channel are not built yet. Every specification row, cell, fault, own check and view that is still missing stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Set-up
 
@@ -51,4 +51,4 @@ and the tests with
 
 runs `pacsink size`. It searches the unit cell and its vbias line with pymoo's NSGA-II over the locked corners and -40, 27 and 125 C, reduces every row to its worst case, and runs every worst case again from a freshly rendered deck in a fresh folder. When a point meets every row it writes design/csdac8.toml. Otherwise it writes the least infeasible point to runs/size/least_infeasible.toml, prints the rows that point violates and exits with status 1. A run that cannot be completed exits with status 2. `make size` also writes a record of the run to runs/size.md, and `make size-record` evaluates the committed design point again from its search variables so that the sign-off can compare the two. The runs are cached by their rendered decks in build/size/cache, so a repeated search costs no simulation. `--evaluations`, `--population`, `--seed` and `--jobs` set the search, and `--compare FILE` runs NSGA-II and optuna's TPE on the same problem and writes their cost as a table.
 
-`make size` then runs `pacsink.vbias_size`, the second stage, which searches the Vbias generator's output stages and trim resistor from the hand-written start sizes in pacsink/cells/vbias_start.toml with the unit cell held. It holds the phase margin of every loop (by Tian's method on a copy of the netlist with the loops opened, at settings 0, 4 and 7), the vbias error 35 ns after a full-scale step and the quiescent current at the locked corners, records the full scale at setting 4 as an objective, re-simulates every worst case and adds the generator's tables to design/csdac8.toml (its record is runs/vbias_size.md). `make size-record` runs both stages again from the committed variables. `make loop-report` writes runs/vbias_loop.md, with the phase margin of every loop at all 8 settings and 9 corner and temperature points of the committed design point, without a search.
+`make size` then runs `pacsink.vbias_size`, the second stage, which searches the Vbias generator's output stages and trim resistor from the start sizes in pacsink/cells/vbias_start.toml (hand-written, except that the seven search variables start from variant S3 of the compensation study in the Vbias generator's design note) with the unit cell held. It holds the phase margin of every loop (by Tian's method on a copy of the netlist with the loops opened, at settings 0, 4 and 7), the vbias error 35 ns after a full-scale step and the quiescent current at the locked corners, records the full scale at setting 4 as an objective, re-simulates every worst case and adds the generator's tables to design/csdac8.toml (its record is runs/vbias_size.md). `make size-record` runs both stages again from the committed variables. `make loop-report` writes runs/vbias_loop.md, with the phase margin of every loop at all 8 settings and the overshoot of every setting step at 9 corner and temperature points of the committed design point, on the schematic and without a search. `make quiescent-table` writes runs/vbias_quiescent.md, the generator's AVDD current branch by branch at setting 7, 3.63 V and ff_cold, -40 and 125 C.

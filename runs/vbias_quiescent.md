@@ -7,17 +7,17 @@ Quiescent AVDD current of the Vbias generator at ff_cold (ff MOS, resistors, cap
 | Branch | Devices on avdd | -40 C (uA) | 125 C (uA) |
 |---|---|---:|---:|
 | bandgap core | Mmirror1, Mmirror2, Ccompensate | 1.836 | 3.137 |
-| driver and conversion | Mdriver, Mdrivercascode | 5.183 | 5.025 |
-| output legs | Mlegbase, Mlegbasecascode, Mleg0, Mleg0cascode, Mleg1, Mleg1cascode, Mleg2, Mleg2cascode | 29.802 | 28.894 |
-| setting level shifters | Mpullup0, Mpullup1, Mpullup2 | 1.917 | 1.568 |
-| bias outputs | Mlegnbias, Mcascodenbias, Mpbias, Mcascodegate | 5.509 | 5.386 |
+| driver and conversion | Mdriver, Mdrivercascode | 5.160 | 5.003 |
+| output legs | Mlegbase, Mlegbasecascode, Mleg0, Mleg0cascode, Mleg1, Mleg1cascode, Mleg2, Mleg2cascode | 29.668 | 28.763 |
+| setting level shifters | Mpullup0, Mpullup1, Mpullup2 | 1.909 | 1.561 |
+| bias outputs | Mlegnbias, Mcascodenbias, Mpbias, Mcascodegate | 5.484 | 5.362 |
 | start-up | Mstartload | 0.466 | 0.279 |
 | replicas | Crep | 0.000 | 0.000 |
-| target | Rtarget | 2.256 | 2.203 |
-| error amplifier | Mfold_rep, Msource_out, Mfold_target, Mfold_mirror | 1.221 | 1.134 |
-| filter drive | Mshift | 4.482 | 4.407 |
-| vbias stage | Rdrain, Mshunt | 52.948 | 52.035 |
-| vcasc generator | Mcasc_source, Rcasc_drain, Mcasc_shunt | 25.227 | 24.765 |
-| sum of the branches | | 130.848 | 128.832 |
-| AVDD source | | 130.848 | 128.832 |
+| target | Rtarget | 2.247 | 2.193 |
+| error amplifier | Mfold_rep, Msource_out, Mfold_target, Mfold_mirror | 1.216 | 1.129 |
+| filter drive | Mshift | 4.461 | 4.385 |
+| vbias stage | Rdrain, Mshunt | 50.382 | 49.513 |
+| vcasc generator | Mcasc_source, Rcasc_drain, Mcasc_shunt | 27.468 | 26.963 |
+| sum of the branches | | 130.298 | 128.289 |
+| AVDD source | | 130.298 | 128.289 |
 | limit of row vbias_quiescent | | 200 | 200 |
