@@ -19,7 +19,7 @@ Findings of the first review
      - Code 0 to 255 at tt. Each sink returns its channel charge to vbias when its drain rises from 0 V, far more than its overlap charge, and the whole matrix kicks vbias by over 100 mV.
      - high
      - A cancelling hv NMOS in every cell (gate on vbias, source and drain on the inverted enable), a vbias driver of 1 kOhm or less, vcasc decoupled and driven.
-     - The start point's one-cell kick transient, with its figures in ``checks.r1_*`` of the start point: 3.044 fC per 6.8/1.5 um sink at tt without cancellation, and within 0.13 fC of zero with it at all three corners. ``test_kick_charge.py`` compares the 3.044 fC with a DC integration of the sink's gate capacitance (3.044 fC). The kick 2 ns after the edge is at most 2.5 mV, but the peak within the first 0.3 ns (up to 42 mV at turn-off) exceeds the 10 mV budget and stands as ``pacsink:budget:kick_peak``. The sizing search's one-cell transient (``pacsink size``) runs 0 to 255 and 255 to 0 at every locked corner with each cell's share of a driver of output resistance r_out, and holds the vbias error 35 ns after the edge, referred to the output, at 0.1 LSB. At the design point of the sizing search (r_out 440 Ohm) that error is 0.096 LSB, and the kick peaks at 46.7 mV with the cancelling device and at 82.4 mV without it (both ff_cold, 0 to 255). Without the cancelling device the slowest 0 to 255 step takes 42.6 ns (ff_cold), against 37.7 ns (ss_hot) with it. ``test_sizing.py`` compares the raw kick of this deck at tt with the start point's kick bench (71.0 against 72.3 mV on, 59.0 against 58.9 mV off). The settling row on 0 to 255 is ``csdac8:spec:settling``. The Vbias generator's own kick rows run the same step on the extracted generator with one extracted cell and 254 current-controlled copies of its gate currents: 1.28 to 2.97 mV up and 0.47 to 1.33 mV down 35 ns after the edge, against 0.4 mV, where the sizing search's schematic runs give 0.15 mV at worst (``signoff run`` on the design point of commit 0ef4b15, every run in the live state). They were traced to the coupling of the drawn cell's switching nets into its core, which the next repair takes up, and the rows stand on the pending list.
+     - The start point's one-cell kick transient, with its figures in ``checks.r1_*`` of the start point: 3.044 fC per 6.8/1.5 um sink at tt without cancellation, and within 0.13 fC of zero with it at all three corners. ``test_kick_charge.py`` compares the 3.044 fC with a DC integration of the sink's gate capacitance (3.044 fC). The kick 2 ns after the edge is at most 2.5 mV, but the peak within the first 0.3 ns (up to 42 mV at turn-off) exceeds the 10 mV budget and stands as ``pacsink:budget:kick_peak``. The sizing search's one-cell transient (``pacsink size``) runs 0 to 255 and 255 to 0 at every locked corner with each cell's share of a driver of output resistance r_out, and holds the vbias error 35 ns after the edge, referred to the output, at 0.1 LSB. At the design point of the sizing search (r_out 440 Ohm) that error is 0.096 LSB, and the kick peaks at 46.7 mV with the cancelling device and at 82.4 mV without it (both ff_cold, 0 to 255). Without the cancelling device the slowest 0 to 255 step takes 42.6 ns (ff_cold), against 37.7 ns (ss_hot) with it. ``test_sizing.py`` compares the raw kick of this deck at tt with the start point's kick bench (71.0 against 72.3 mV on, 59.0 against 58.9 mV off). The settling row on 0 to 255 is ``csdac8:spec:settling``. The Vbias generator's own kick rows run the same step on the extracted generator with one extracted cell and 254 current-controlled copies of its gate currents: 1.29 to 2.97 mV up and 0.46 to 1.33 mV down 35 ns after the edge, against 0.4 mV, where the sizing record's schematic runs give 0.16 mV at worst (``signoff run`` at the design point of the live-state repair, every run in the live state). They were traced to the coupling of the drawn cell's switching nets into its core, which the next repair takes up, and the rows stand on the pending list.
    * - R2
      - Code 255 to 0 at tt. The cascode conducts below threshold while it charges its own source, so the output tail falls as 1/t and misses 0.5 LSB at 40 ns.
      - high
@@ -29,7 +29,7 @@ Findings of the first review
      - ss, DVDD 1.08 V. The DVDD-gated switch holds the sink's drain near 0.2 to 0.4 V, so a sink of the first size runs in triode and follows DVDD.
      - high
      - The sink is sized for a drain at least 50 mV above its knee at ss, DVDD 1.08 V, -40 and 125 C. The replica is the same cell on the same DVDD. New binding row supply_dvdd. The switch is in the mismatch budget.
-     - The start point's headroom check (``checks.r3_*``: 64.8 mV at -40 C and 53.2 mV at 125 C) and the icell row ``icell_margin`` at every corner and at -40, 27 and 125 C. The Vbias generator's replicas are unit cells on DVDD, and its row ``vbias_supply_dvdd`` moves the full scale by at most 0.059% over DVDD 1.08 to 1.32 V on the extracted cell (ff_cold, -40 C, ``signoff run signoff/csdac8.toml`` on the design point of commit 0ef4b15). supply_dvdd waits for the channel (``csdac8:spec:supply_dvdd``).
+     - The start point's headroom check (``checks.r3_*``: 64.8 mV at -40 C and 53.2 mV at 125 C) and the icell row ``icell_margin`` at every corner and at -40, 27 and 125 C. The Vbias generator's replicas are unit cells on DVDD, and its row ``vbias_supply_dvdd`` moves the full scale by at most 0.059% over DVDD 1.08 to 1.32 V on the extracted cell (ff_cold, -40 C, ``signoff run signoff/csdac8.toml`` at the design point of the live-state repair). supply_dvdd waits for the channel (``csdac8:spec:supply_dvdd``).
    * - R4
      - Static code sweep into 1 kOhm. Each on cell loses current as the output falls, which bows the endpoint INL by R_L N^2 / (4 R_cell).
      - high
@@ -94,7 +94,7 @@ The second review of the plan came after the first drawn cell and worked with it
      - Quiescent at ff_cold, setting 7, 3.63 V. A follower sized for the hot corner and three replica instances already spend 193 uA of the 200 uA before the rest of the generator.
      - high
      - A quiescent table of every AVDD branch before sizing, and an output stage with a small standing current or a bias that does not follow rppd.
-     - The sizing search holds an estimate of the replicas and a follower, scaled by 1.25 for an rppd bias at res_bcs and -40 C, at 200 uA, and its design point spends 138 uA on them with a driver of 440 Ohm. The generator's own AVDD current at code 0, largest over the 8 settings, is 106.2 to 130.3 uA on the extracted cell over the locked corners, AVDD 2.97 to 3.63 V and -40 to 125 C (row ``vbias_quiescent``, ``signoff run`` on the design point of commit 0ef4b15). The table by branch (``make quiescent-table``, runs/vbias_quiescent.md, in the generator's design note) sums every AVDD branch at setting 7, 3.63 V and ff_cold to 130.3 uA at -40 C and 128.3 uA at 125 C, equal to the source's current; the vbias stage takes 50.4 uA of it and the vcasc generator 27.5 uA.
+     - The sizing search holds an estimate of the replicas and a follower, scaled by 1.25 for an rppd bias at res_bcs and -40 C, at 200 uA, and its design point spends 138 uA on them with a driver of 440 Ohm. The generator's own AVDD current at code 0, largest over the 8 settings, is 106.8 to 130.8 uA on the extracted cell over the locked corners, AVDD 2.97 to 3.63 V and -40 to 125 C (row ``vbias_quiescent``, same run). The table by branch (``make quiescent-table``, runs/vbias_quiescent.md, in the generator's design note) sums every AVDD branch at setting 7, 3.63 V and ff_cold to 130.8 uA at -40 C and 129.1 uA at 125 C on the schematic, equal to the source's current. The vbias stage takes 50.4 uA of it and the vcasc generator 27.5 uA.
    * - R14
      - vbias_out_quarter with an npn13G2 output device moves settling by about 0.2 ns, so the fault cannot fail the settling row.
      - medium
@@ -134,7 +134,7 @@ The second review read the plan and the specification without simulating. We ran
      - No bench tests start-up or loop stability. A start-up device too weak at ss and -40 C still lets every DC bench find the live state, and a replica loop that rings at setting 0 or 7 still has a valid operating point.
      - high
      - The Vbias generator gets a transient bench that ramps the supplies from zero at all 8 settings, every process corner and -40, 27 and 125 C. The code 255 current must reach its DC value and stay there without ringing.
-     - The ``vbias_startup`` bench ramps AVDD from 0 V in 1 us and in 1 ms at all 8 settings, at every corner and -40, 27 and 125 C, and the 1 us ramp a second time to 3.63 V. Its rows ``vbias_startup_1us`` and ``vbias_startup_1ms`` time the full scale into 0.1% of its DC value, and ``vbias_setting_up`` and ``vbias_setting_down`` a change from setting 0 to 7 and back. The 1 us ramp to 3.63 V found a saturated second state of the bandgap at -40 C, which G1 below removes. On the extracted cell the 1 us start-up takes at most 83.8 us and the 1 ms start-up 0 us (``signoff run`` on the design point of commit 0ef4b15); the setting change 0 to 7 takes 10.67 us at ss_hot and 125 C against 10 us and stands on the pending list. The loop report of the sizing tool (``runs/vbias_loop.md``) gives the phase margin of the four loops and the overshoot of every setting step at all 8 settings, 3 corners and -40, 27 and 125 C on the schematic: at least 48.6 degrees and at most 23.8%.
+     - The ``vbias_startup`` bench ramps AVDD from 0 V in 1 us and in 1 ms at all 8 settings, at every corner and -40, 27 and 125 C, and the 1 us ramp a second time to 3.63 V. Its rows ``vbias_startup_1us`` and ``vbias_startup_1ms`` time the full scale into 0.1% of its DC value, and ``vbias_setting_up`` and ``vbias_setting_down`` a change from setting 0 to 7 and back. The 1 us ramp to 3.63 V found a saturated second state of the bandgap at -40 C, which G1 below removes. On the extracted cell the 1 us start-up takes at most 88.0 us and the 1 ms start-up 0 us (``signoff run`` at the design point of the live-state repair), and the setting change 0 to 7 takes 10.68 us at ss_hot and 125 C against 10 us and stands on the pending list. The loop report of the sizing tool (``runs/vbias_loop.md``) gives the phase margin of the four loops and the overshoot of every setting step at all 8 settings, 3 corners and -40, 27 and 125 C on the schematic: at least 48.6 degrees and at most 23.9%.
    * - S2
      - Only the trim and quiescent benches change the setting, so linearity, settling, supply and compliance run at setting 4. At ss_hot that is 1.78 mA, while the trimmed part runs at setting 6 or 7 and 1.96 to 2.05 mA, with less headroom.
      - medium
@@ -163,8 +163,8 @@ The drawn generator showed faults that the plan did not foresee. G1 to G3 have t
    * - G1
      - Saturated second state of the bandgap. After a 1 us AVDD ramp to 3.63 V at -40 C the driver lifts vbg to about 3 V, both npn saturate under collector cascodes whose gates sit at a fixed two diode drops, and vbg stays near AVDD: 14.05 uA a cell 150 us after the ramp at ff_cold against 8.62 uA at DC on the extracted cell, and the trim, quiescent and kick benches measured that state (77.6%, 682.8 uA, 81.9 mV).
      - high
-     - Mlift, a diode-connected hv NMOS of 1/1 um, carries the driver current down to vbg, and the collector cascodes take their gate from its top, so the collectors sit above vbg in the live state (0.17 V on the extracted cell at tt, 27 C) and above the bases in any state. Every deck prints vbg, and its post fails outside 0.95 to 1.15 V.
-     - ``test_saturated_generator_fails_the_live_check`` forces the old core into the stored saturated state (tests/cases/vbias_saturated_state.toml) and the post fails; ``test_present_core_leaves_the_forced_saturated_state`` shows the present core leaving it 0.23 us into the same transient. The window's edges, a missing and a garbled vbg are tested in tests/test_vbias_benches.py. The ``vbias_startup`` bench ramps AVDD at all 8 settings; the figures are in the generator's design note, sections Start-up and Figures.
+     - Mlift, a diode-connected hv NMOS of 1/1 um, carries the driver current down to vbg, and the collector cascodes take their gate from its top, so the collectors sit above vbg in the live state (0.17 V on the extracted cell at tt, 27 C) and above the bases in any state. Every deck prints vbg, and its post fails outside 0.95 to 1.15 V. The start-up senses a copy of the core mirror's current in place of nbias, which follows the driver current that the start-up sets itself: with the nbias sense a 1 ms ramp at ss, -40 C and 2.97 V left settings 2 to 7 44 to 50% low 150 us after the ramp on the schematic. A start node of about 1.5 pF and a weaker kick (Mstartdrive 0.5/16 um) keep the start-up from returning within one swing of the core, which with the small start node oscillated on the extracted cell at ff_cold and -40 C.
+     - ``test_saturated_generator_fails_the_live_check`` forces the old core into the stored saturated state (tests/cases/vbias_saturated_state.toml) and the post fails; ``test_present_core_leaves_the_forced_saturated_state`` shows the present core leaving it 0.23 us into the same transient. The window's edges, a missing and a garbled vbg are tested in tests/test_vbias_benches.py. The ``vbias_startup`` bench ramps AVDD at all 8 settings. Own runs of its deck on the schematic at the three locked corners and -40, 27 and 125 C, and the sign-off run on the extracted cell, started every setting on every ramp (the generator's design note, sections Start-up and Figures).
    * - G2
      - The npn's self-heating node turns ngspice's homotopy into NaN when it passes through saturation, and a transient stalls on it (timestep too small on xqsmall) when the loop wakes: after a 1 us ramp at ff_cold and -40 C, and 0.23 ms into a 1 ms ramp. selft is an instance parameter of the kit's npn13G2, but the extracted netlist carries only nx, so self-heating stays on.
      - high
@@ -174,7 +174,7 @@ The drawn generator showed faults that the plan did not foresee. G1 to G3 have t
      - Loop margin. The schematic gave 42.3% overshoot on a setting step (tt, 27 C) against the 25% of ``vbias_overshoot``, and the vbias stage 43.3 degrees of phase margin at ss_hot and -40 C against the 45 of the sizing search.
      - high
      - Larger compensation with a lower zero resistance (Rzero 70 um, three Czero of 63.2 um a side), a larger replica filter capacitor (Cfilter 63.2 um a side) with a shorter filter resistor (15 segments), a stronger level shift into the filter (Mshift_sink 4 um) and a sharper setting edge (Mpullup 2 um long). The sizing search was run again from these sizes.
-     - runs/vbias_loop.md (``make loop-report``) now runs every setting step 0 to 1 up to 6 to 7 and 1 to 0 at all 9 conditions on the schematic: at least 48.6 degrees and at most 23.8% overshoot. The study that chose the compensation is in the generator's design note, section Loop compensation.
+     - runs/vbias_loop.md (``make loop-report``) now runs every setting step 0 to 1 up to 6 to 7 and 1 to 0 at all 9 conditions on the schematic: at least 48.6 degrees and at most 23.9% overshoot. The study that chose the compensation is in the generator's design note, section Loop compensation.
 
 Requirements carried to blocks not built yet
 --------------------------------------------

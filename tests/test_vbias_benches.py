@@ -201,7 +201,9 @@ def old_core_netlist(folder, point):
                    check=True)
     env = cells.environment()
     env.loader = jinja2.FileSystemLoader(copy / "pacsink" / "cells")
-    sizes = {**point["vbias"], "Mstack": {"w_um": 2.0, "l_um": 4.0, "ng": 1}}  # the old core's stacked diode
+    # the old core's stacked diode, and the start-up's kick and capacitor as they were with that core
+    sizes = {**point["vbias"], "Mstack": {"w_um": 2.0, "l_um": 4.0, "ng": 1},
+             "Mstartdrive": {"w_um": 0.5, "l_um": 4.0, "ng": 1}, "Cstart": {"w_um": 10.0, "l_um": 10.0}}
     path = folder / "vbias.spice"
     path.write_text(env.get_template("vbias.spice.j2").render(name="vbias", cell=sizes, probe=False))
     return path
@@ -226,10 +228,10 @@ def run_forced_rout(folder, kit, values, netlist):
     deck = vb.render_decks(values, own=own)["vbias_rout"]
 
     # The saturated state replaces the deck's nodeset, which also names lift, a node the old core lacks
-    # (ngspice stops on it). The nodeset alone does not hold the state: Newton does not converge from it,
-    # and dynamic gmin stepping lands in the live state (vbg 1.0405 V at every operating point of this deck,
-    # and of vbias_quiescent and vbias_kick, on the old core). So an .ic of the same nodes starts the
-    # setting step's transient in the state, and the post reads vbg at its end, 11 us later.
+    # (ngspice stops on it). From the nodeset the old core's impedance operating point lands in the state
+    # (vbg 2.844 V) and its setting-step points in the live state; the present core's land live at every
+    # point. An .ic of the same nodes also starts the setting step's transient in the state, and the post
+    # reads vbg at its end, 11 us later.
     nodes = " ".join(f"v({node})={volts}" for node, volts in saturated_nodes(netlist).items())
     deck, count = re.subn(r"^\.nodeset .*$", lambda _: f".nodeset {nodes}", deck, flags=re.M)
     assert count == 1
@@ -240,11 +242,14 @@ def run_forced_rout(folder, kit, values, netlist):
 
 
 def test_saturated_generator_fails_the_live_check(tmp_path, kit):
-    # The old core stays in the state: it starts at the stored vbg of 3.0388 V and ends the setting step above 3 V.
+    # The old core stays in the state: its impedance operating point sits at vbg 2.844 V, and the setting
+    # step starts at the stored 3.1141 V and ends above 3 V. The post stops at the first of them.
     values = design.load(design.DESIGN_FILE)
     run = run_forced_rout(tmp_path, kit, values, old_core_netlist(tmp_path, values))
-    with pytest.raises(vb.FigureError, match=r"vbias_rout: vbg is 3\.\d+ V at the end of the setting step"):
+    with pytest.raises(vb.FigureError, match=r"vbias_rout: vbg is 2\.\d+ V at the operating point of the vbias impedance"):
         vb.post_rout(run)
+    _, _, vbgs = vb.read_columns(run / vb.DATA["vbias_rout"]["step"], "vline", "vbg")
+    assert vbgs[-1] > 3.0
 
 
 def test_present_core_leaves_the_forced_saturated_state(tmp_path, kit):
@@ -253,7 +258,7 @@ def test_present_core_leaves_the_forced_saturated_state(tmp_path, kit):
     netlist.write_text(vbias_cell.render(values))
     run = run_forced_rout(tmp_path, kit, values, netlist)
 
-    # The transient starts in the state, and vbg is live again after 0.23 us. The post's live check reads
+    # The transient starts in the state, and vbg is live again after 0.26 us. The post's live check reads
     # vbg only: vbias still slews at the end (in an own run at an earlier design point, 13.7 uA a cell at 7 us and 4.17 uA at 11 us).
     _, _, vbgs = vb.read_columns(run / vb.DATA["vbias_rout"]["step"], "vline", "vbg")
     assert vbgs[0] == pytest.approx(saturated_nodes(netlist)["xdut.vbg"], abs=1e-3)

@@ -29,7 +29,7 @@ TABLES = {
     "units": ("Mleg", "Mlegcascode"),
     "mos": ("Mcascodesmall", "Mcascodebig", "Mmirror", "Mdriver", "Mdrivercascode", "Mshift", "Mpullup", "Mdump",
             "Mdump2", "Mlegnbias", "Mcascodenbias", "Mlift", "Mnbias", "Msinkpbias", "Mpbias",
-            "Msinkcascode", "Mcascodegate", "Mstartload", "Mstartsense", "Mstartdrive", "Mtarget_sink", "Mtail",
+            "Msinkcascode", "Mcascodegate", "Mstartload", "Mstartcopy", "Mstartmirror", "Mstartsense", "Mstartdrive", "Mtarget_sink", "Mtail",
             "Minput", "Mfold", "Mfold_sink", "Mshift_follower", "Mshift_sink", "Mfollower", "Mshunt", "Msink",
             "Mcasc_source", "Mcasc_diode", "Mcasc_follower", "Mcasc_shunt", "Mcasc_sink"),
 }

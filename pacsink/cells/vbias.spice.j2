@@ -93,9 +93,13 @@ XQbig{{ index }} drive_low vbg emitter_big vss npn13G2 Nx={{ cell.Qbig.nx }}
 
 * START-UP
 * Cstart slows the start node, so that kick and sense do not relax against each other while AVDD
-* is still below about 1.6 V on a slow ramp.
+* is still below about 1.6 V on a slow ramp. The sense is a copy of the core mirror's current, not
+* nbias: nbias follows the driver current that the start-up itself sets, and on a 1 ms ramp at ss and
+* -40 C it released the start-up with vbg at 0.54 V and both npn nearly off.
 {{- mos("Mstartload", "start", "vbg", "avdd", "avdd", "pmos", "Mstartload") }}
-{{- mos("Mstartsense", "start", "nbias", "vss", "vss", "nmos", "Mstartsense") }}
+{{- mos("Mstartcopy", "start_sense", "collector", "avdd", "avdd", "pmos", "Mstartcopy") }}
+{{- mos("Mstartmirror", "start_sense", "start_sense", "vss", "vss", "nmos", "Mstartmirror") }}
+{{- mos("Mstartsense", "start", "start_sense", "vss", "vss", "nmos", "Mstartsense") }}
 {{- mos("Mstartdrive", "drive", "start", "vss", "vss", "nmos", "Mstartdrive") }}
 {{- mos("Mstartcascode", "cascode", "start", "vss", "vss", "nmos", "Mstartdrive") }}
 {{- cmim("Cstart", "start", "vss", "Cstart") }}

@@ -85,9 +85,9 @@ def plan(circuit):
         Row(zero[-1:] + ["XCfilter", "XCcompensate", "XCstart", "XCcasc"], gap=CAP_GAP),
         # setting, start-up and bias
         Row(["XMshift0", "XMshift1", "XMshift2", "XMdump0", "XMdump1", "XMdump2",
-             "XMstartsense", "XMstartdrive", "XMstartcascode", "XMlift", "XMnbias", "XMsinkpbias",
+             "XMstartmirror", "XMstartsense", "XMstartdrive", "XMstartcascode", "XMlift", "XMnbias", "XMsinkpbias",
              "XMsinkcascode", "XMtarget_sink", "XMshift_sink", "XMcascodesmall", "XMcascodebig"]),
-        Row(["XMpullup0", "XMpullup1", "XMpullup2", "XMpbias", "XMcascodegate", "XMstartload",
+        Row(["XMpullup0", "XMpullup1", "XMpullup2", "XMpbias", "XMcascodegate", "XMstartload", "XMstartcopy",
              Dummy("XMmirror1", "avdd"), "XMmirror1", "XMmirror2", Dummy("XMmirror2", "avdd")]),
         # bandgap
         Row(npn[0]),
