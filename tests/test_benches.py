@@ -114,6 +114,8 @@ def test_point_without_bias_fails(tmp_path):
         ({"vbias_v": True, "vcasc_v": 1.4}, "not a number"),
         ({"vbias_v": 0.0, "vcasc_v": 1.4}, "outside"),
         ({"vbias_v": 0.82, "vcasc_v": 3.64}, "outside"),
+        ({"vbias_v": 0.82, "vcasc_v": 3.63}, "vcasc_v = 3.63 V is outside"),
+        ({"vbias_v": 3.63, "vcasc_v": 1.4}, "vbias_v = 3.63 V is outside"),
         ({"vbias_v": float("nan"), "vcasc_v": 1.4}, "outside"),
         ({"vbias_v": 0.82, "vcasc_v": 1.4, "vcasc_offset_v": "0.7"}, "not a number"),
         ({"vbias_v": 0.82, "vcasc_v": 1.4, "vcasc_offset_v": -0.1}, "outside"),
@@ -122,6 +124,9 @@ def test_point_without_bias_fails(tmp_path):
         ({"vbias_v": 0.82, "vcasc_v": 1.4, "vcasc_offset_v": -0.2, "vcasc_slope": "2"}, "not a number"),
         ({"vbias_v": 0.82, "vcasc_v": 1.4, "vcasc_offset_v": -0.83, "vcasc_slope": 2.0}, "outside"),
         ({"vbias_v": 0.82, "vcasc_v": 1.4, "vcasc_offset_v": 2.0, "vcasc_slope": 2.0}, "outside"),
+        ({"vbias_v": 2.0, "vcasc_v": 2.4, "vcasc_offset_v": -3.63, "vcasc_slope": 3.0}, "vcasc_offset_v = -3.63 V is outside"),
+        ({"vbias_v": 1.0, "vcasc_v": 3.0, "vcasc_offset_v": 2.63}, "law gives 3.63 V"),
+        ({"vbias_v": 0.82, "vcasc_v": 1.4, "vcasc_offset_v": 0.0}, "law gives 0.82 V"),
     ],
 )
 def test_garbled_bias_fails(bias, message):
@@ -135,6 +140,21 @@ def test_bias_just_inside_the_supply_renders():
     values = point()
     values["bias"] = {"vbias_v": 0.82, "vcasc_v": 3.62}
     assert "vc vcasc 0 3.62" in benches.render(values)["icell_unit"]
+
+
+@pytest.mark.parametrize("bias, law", [
+    ({"vbias_v": 3.6299, "vcasc_v": 1.4}, None),
+    ({"vbias_v": 2.0, "vcasc_v": 2.4, "vcasc_offset_v": -3.6299, "vcasc_slope": 3.0}, "3 * vbias_v - 3.6299"),
+    ({"vbias_v": 1.0, "vcasc_v": 3.0, "vcasc_offset_v": 2.6299}, "vbias_v + 2.6299"),
+    ({"vbias_v": 0.82, "vcasc_v": 1.4, "vcasc_offset_v": 0.0001}, "vbias_v + 0.0001"),
+])
+def test_bias_and_law_just_inside_their_limits_render(bias, law):
+    values = point()
+    values["bias"] = bias
+    deck = benches.render(values)["icell_unit"]
+    assert f"vb vbias 0 {benches.number(bias['vbias_v'])}" in deck
+    assert (law is None) == ("alter vc dc" not in deck)
+    assert law is None or f"alter vc dc = {law}" in deck
 
 
 # VBIAS SERVO

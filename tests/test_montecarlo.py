@@ -15,8 +15,8 @@ BAND = (0.8, 1.25)
 
 @pytest.fixture(scope="module")
 def result(kit, point, tmp_path_factory):
-    return montecarlo.cell_sigma(kit, point, samples=200, seed=1, workers=2,
-                                 root=tmp_path_factory.mktemp("montecarlo"))
+    # the defaults, so that the run checks the 200 seeds that the records quote
+    return montecarlo.cell_sigma(kit, point, root=tmp_path_factory.mktemp("montecarlo"))
 
 
 # AGREEMENT WITH THE ESTIMATE
@@ -85,6 +85,29 @@ def test_spread_of_known_values():
         assert mean == pytest.approx(2.5)
         assert deviation == pytest.approx(math.sqrt(5 / 3))
         assert low < deviation < high
+
+
+@pytest.mark.parametrize("values, deviation, low, high", [
+    # 1, 2, 3, 4: s = sqrt(5 / 3) = 1.2910; chi-square, 3 degrees of freedom, 2.5% 0.2158 and 97.5% 9.348
+    # low = 1.2910 * sqrt(3 / 9.348) = 1.2910 * 0.56650 = 0.7314
+    # high = 1.2910 * sqrt(3 / 0.2158) = 1.2910 * 3.7285 = 4.813
+    ([1.0, 2.0, 3.0, 4.0], 1.2910, 0.7314, 4.813),
+    # 2, 4, 4, 4, 5, 5, 7, 9: s = sqrt(32 / 7) = 2.1381; 7 degrees of freedom, 1.690 and 16.013
+    # low = 2.1381 * sqrt(7 / 16.013) = 2.1381 * 0.66117 = 1.4136
+    # high = 2.1381 * sqrt(7 / 1.690) = 2.1381 * 2.0352 = 4.3515
+    ([2.0, 4.0, 4.0, 4.0, 5.0, 5.0, 7.0, 9.0], 2.1381, 1.4136, 4.3515),
+])
+def test_spread_interval_by_hand(values, deviation, low, high):
+    for order in (values, values[::-1]):
+        found = montecarlo.spread(order)
+        assert found[1:] == pytest.approx((deviation, low, high), rel=1e-3)
+
+
+def test_spread_at_ninety_percent_by_hand():
+    # 3 degrees of freedom, 5% 0.3518 and 95% 7.815
+    # low = 1.2910 * sqrt(3 / 7.815) = 1.2910 * 0.61958 = 0.7999
+    # high = 1.2910 * sqrt(3 / 0.3518) = 1.2910 * 2.9202 = 3.770
+    assert montecarlo.spread([1.0, 2.0, 3.0, 4.0], confidence=0.90)[2:] == pytest.approx((0.7999, 3.770), rel=1e-3)
 
 
 def test_spread_of_one_value_fails():

@@ -4,6 +4,7 @@ import pytest
 
 from pacsink import search_cost
 from pacsink.search import (
+    STALL_ROUNDS,
     Constraint,
     Evaluation,
     Objective,
@@ -334,6 +335,25 @@ def test_infeasible_problem():
     assert result.violated == [("x_high", 0.8, 0.2, pytest.approx(-0.6))]
 
 
+def bounded(point):
+    return {"x": point["x"], "gap": 1.0 - point["x"], "y": point["y"]}
+
+
+@pytest.mark.parametrize("objective, constraint, low, high", [
+    (Objective("x", "x", scale=1.0), Constraint("floor", "x", min=0.9), 0.9, 0.92),
+    (Objective("gap", "gap", scale=1.0), Constraint("ceiling", "x", max=0.1), 0.08, 0.1),
+])
+def test_constraints_steer_the_search(objective, constraint, low, high):
+    # the objective pulls x across the limit, so only the constraint keeps the late points feasible
+    problem = Problem([Variable("x", 0.0, 1.0), Variable("y", 0.0, 1.0)], [objective], [constraint],
+                      Counter(bounded))
+    result = search(problem, 1, 120, 12, log=quiet)
+    late = result.evaluations[60:]
+    assert sum(point.feasible for point in late) > len(late) / 2
+    assert result.feasible
+    assert low <= result.chosen.values["x"] <= high
+
+
 def test_same_seed_same_evaluations():
     first = search(feasible_problem(), 5, 60, 12, log=quiet)
     second = search(feasible_problem(), 5, 60, 12, log=quiet)
@@ -391,6 +411,30 @@ def test_tpe_same_seed_same_evaluations():
     first = search_tpe(feasible_problem(), 5, 24, log=quiet)
     second = search_tpe(feasible_problem(), 5, 24, log=quiet)
     assert listing(first) == listing(second)
+
+
+def three_points():
+    # three grid values only, so every batch after the first finds nothing new
+    return Problem([Variable("x", 0.0, 1.0, step=0.5)], [Objective("x", "x", scale=1.0)], [],
+                   Counter(lambda point: {"x": point["x"]}))
+
+
+def test_tpe_stops_after_the_stated_idle_batches():
+    lines = []
+    result = search_tpe(three_points(), 1, 50, batch=4, log=lines.append)
+    assert len(result.evaluations) == 3
+    assert lines[-1] == f"tpe: {STALL_ROUNDS} batches brought no new point, search stops"
+    progress = [line for line in lines if line.startswith("tpe batch")]
+    counts = [int(line.split("evaluations ")[1].split()[0]) for line in progress]
+    last_new = counts.index(counts[-1])
+    assert len(progress) - 1 - last_new == STALL_ROUNDS
+
+
+def test_tpe_budget_spent_before_a_stall_says_nothing_of_one():
+    lines = []
+    result = search_tpe(three_points(), 1, 2, batch=4, log=lines.append)
+    assert len(result.evaluations) == 2
+    assert not any("brought no new point" in line for line in lines)
 
 
 def test_tpe_infeasible_problem():

@@ -60,10 +60,12 @@ def test_slow_tail_needs_the_dc_reference():
     # against the DC value: 200 ns x ln(1 LSB / 0.5 LSB) = 138.63 ns; the 1 ns pole adds exp(-138)
     settled = last_exit(times, values, full_scale, lsb / 2, 0.0)
     assert settled == pytest.approx(138.63e-9, rel=1e-3)
-    assert settled > 40e-9
 
-    # the output at 40 ns is still 1 LSB x exp(-0.2) = 0.819 LSB away
-    assert (full_scale - np.interp(40e-9, times, values)) / lsb == pytest.approx(0.819, abs=1e-3)
+    # cut at 40 ns, the output is still 1 LSB x exp(-0.2) = 0.819 LSB away
+    early = times <= 40e-9
+    with pytest.raises(NotSettled) as raised:
+        last_exit(times[early], values[early], full_scale, lsb / 2, 0.0)
+    assert raised.value.error / lsb == pytest.approx(0.819, abs=1e-3)
 
     # a 60 ns window cannot show that against the DC value
     window = times <= 60e-9

@@ -102,6 +102,20 @@ def test_kick_peak_takes_the_larger_magnitude_in_both_orders(numbers, spec):
     assert positive["kick_late_mv"] == pytest.approx(0.3)
 
 
+def test_kick_charge_in_femtocoulombs(numbers, spec):
+    tt = sp.corner(spec, "tt")
+    figures = sp.kick_figures(kick_result(charge_on=3.55e-15, charge_off=-2.8e-15), tt, numbers)
+    assert figures["charge_on_fc"] == pytest.approx(3.55)
+    assert figures["charge_off_fc"] == pytest.approx(-2.8)
+
+
+def test_kick_without_its_charge_fails(numbers, spec):
+    result = kick_result()
+    del result["charge_on"]
+    with pytest.raises(KeyError, match="charge_on"):
+        sp.kick_figures(result, sp.corner(spec, "tt"), numbers)
+
+
 def test_rout_limit_reports_the_first_voltage_below(numbers):
     grid = (0.8, 0.9, 1.0)
     result = {"rout_low_ohm": 2e8, "rout_nominal_ohm": 2e8, "rout_min_ohm": 1e7, "rout_080": 2e8,
@@ -198,6 +212,82 @@ def test_sigma_just_over_the_target_fails(spec, numbers, name):
     assert point["status"]["sigma"] == "fails"
     point = assembled(spec, numbers, {name: {"sens_sink": 0.999 * target / unit}})
     assert point["status"]["sigma"] == "holds"
+
+
+# SINK TRIALS
+TRIAL = (4.0, 1.5, 8.8)
+
+
+class StubKit:
+    def corner_lines(self, process):
+        return [f"* {process}"]
+
+
+class SinkBench:
+    """Answers each sink run with a sound operating point, changed where its condition key is listed."""
+
+    def __init__(self, check, changes):
+        self.kit = StubKit()
+        self.base = sound_result(check)
+        self.changes = changes
+
+    def run(self, jobs):
+        results = []
+        for job in jobs:
+            result = dict(self.base)
+            for key, change in self.changes.items():
+                if job.name.endswith(f"_{key}"):
+                    result.update(change)
+            results.append(result)
+        return results
+
+
+def sink_trial(spec, numbers, sigmas, headrooms):
+    # the sigma of each sizing corner goes in through the sink sensitivity
+    switch_w, sink_l, sink_w = TRIAL
+    cell = sp.make_cell((sink_w, sink_l), (switch_w, sp.HV_L_MIN_UM), sp.SIZING_CASCODE_UM)
+    check = sp.check_plan(spec, numbers)[0]
+    unit = sp.sigma_total(sp.sigma_shares(MISMATCH, cell, dict(sound_result(check), sens_sink=1.0)))
+    headroom, corners = sp.sink_conditions(spec)
+    changes = {}
+    for condition, sigma in zip(corners, sigmas):
+        changes.setdefault(condition.key, {})["sens_sink"] = sigma / unit
+    for condition, volts in zip(headroom, headrooms):
+        changes.setdefault(condition.key, {})["headroom_v"] = volts
+    bench = SinkBench(check, changes)
+    return sp.evaluate_sinks(bench, [TRIAL], spec, numbers, MISMATCH, 0.76)[TRIAL]
+
+
+@pytest.mark.parametrize("sigmas", [(0.041, 0.01, 0.012), (0.01, 0.012, 0.041), (0.012, 0.041, 0.01)])
+def test_sink_trial_over_its_sigma_target_is_refused(spec, numbers, sigmas):
+    trial = sink_trial(spec, numbers, sigmas, (0.07, 0.08))
+    assert trial["sigma"] == pytest.approx(0.041)
+    assert trial["ok"] is False
+
+
+@pytest.mark.parametrize("factor, ok", [(1.001, False), (0.999, True)])
+def test_sink_trial_at_its_sigma_target(spec, numbers, factor, ok):
+    target = numbers["sigma_target_pct"] / 100
+    trial = sink_trial(spec, numbers, (factor * target, 0.01, 0.012), (0.07, 0.08))
+    assert trial["sigma"] == pytest.approx(factor * target)
+    assert trial["ok"] is ok
+
+
+@pytest.mark.parametrize("headrooms, least, ok", [
+    ((0.0499, 0.08), 0.0499, False), ((0.08, 0.0499), 0.0499, False),
+    ((0.0501, 0.08), 0.0501, True), ((0.08, 0.0501), 0.0501, True),
+])
+def test_sink_trial_at_its_headroom_limit(spec, numbers, headrooms, least, ok):
+    trial = sink_trial(spec, numbers, (0.02, 0.01, 0.012), headrooms)
+    assert trial["headroom_v"] == pytest.approx(least)
+    assert trial["ok"] is ok
+
+
+def test_sink_trial_with_a_lost_servo_fails(spec, numbers):
+    check = sp.check_plan(spec, numbers)[0]
+    bench = SinkBench(check, {"tt_27c_1p2v": {"icell": 7.92e-6}})
+    with pytest.raises(sp.StartpointError, match="servo missed"):
+        sp.evaluate_sinks(bench, [TRIAL], spec, numbers, MISMATCH, 0.76)
 
 
 @pytest.mark.parametrize("change", [{"kick_on_min": -0.0101}, {"kick_off_max": 0.0101}])

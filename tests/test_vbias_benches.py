@@ -40,7 +40,18 @@ rrep rep vss 1meg
 vc nc vss 1.52
 rb nb vbias 440
 rc nc vcasc 1k
+* line loads, so that the kick decays over some ns
+cvbias vbias vss 33.9p
+cvcasc vcasc vss 3.9p
 .ends vbias
+"""
+
+# linear cell: 10 uA/V from its gate, which couples 20 fF to row_n, and so does its cascode gate
+STAND_IN_CELL = """.subckt icell iout vbias vcasc row_n prev_n col_n dvdd vss
+gsink iout vss vbias vss 10u
+cgate vbias row_n 20f
+ccasc vcasc row_n 20f
+.ends icell
 """
 
 
@@ -139,6 +150,7 @@ def test_own_decks_carry_models_and_cells(tmp_path):
     ({"vbias_v": 0.82}, "vcasc_v is None"),
     ({"vbias_v": "0.82", "vcasc_v": 1.4}, "not a voltage"),
     ({"vbias_v": 0.0, "vcasc_v": 1.4}, "not a voltage"),
+    ({"vbias_v": 0.82, "vcasc_v": 3.63}, "vcasc_v is 3.63, not a voltage"),
     ({"vbias_v": float("nan"), "vcasc_v": 1.4}, "not a voltage"),
 ])
 def test_garbled_bias_fails(bias, message, tmp_path):
@@ -255,9 +267,12 @@ def test_present_core_leaves_the_forced_saturated_state(tmp_path, kit):
 
     # The transient starts in the state, and vbg is live again after 0.23 us. The post's live check reads
     # vbg only: vbias still slews at the end (in an own run at an earlier design point, 13.7 uA a cell at 7 us and 4.17 uA at 11 us).
-    _, _, vbgs = vb.read_columns(run / vb.DATA["vbias_rout"]["step"], "vline", "vbg")
+    times, _, vbgs = vb.read_columns(run / vb.DATA["vbias_rout"]["step"], "vline", "vbg")
     assert vbgs[0] == pytest.approx(saturated_nodes(netlist)["xdut.vbg"], abs=1e-3)
-    assert vb.post_rout(run)["rout_max_ohm"] > 0
+    low, high = vb.VBG_LIVE_V
+    live_at = next(time for time, vbg in zip(times, vbgs) if low <= vbg <= high)
+    assert live_at < 1e-6 and low <= vbgs[-1] <= high
+    vb.post_rout(run)
 
 
 # TRIMMED FULL SCALE
@@ -414,6 +429,27 @@ def test_supply_sweep_short_or_without_nominal_fails(tmp_path):
         vb.post_supply(tmp_path)
 
 
+def ngspice_sweep(path, low, high, nominal, below, above):
+    """A 20-step sweep as the deck's wrdata writes it; the current moves by below or above per volt off nominal."""
+    rows = []
+    for k in range(21):
+        volts = low + (high - low) * k / 20
+        slope = below if volts < nominal else above
+        rows.append((volts, 7.8e-6 * (1 + slope * (volts - nominal)), 1.0412716290))
+    lines = ["".join(f" {name:<16} " for name in ("v-sweep", "icell", "vbg"))]
+    lines += ["".join(f" {value:.10e} " for value in row) for row in rows]
+    return write(path, lines)
+
+
+def test_supply_post_of_a_known_pair_of_sweeps(tmp_path):
+    # AVDD: 2 %/V below 3.3 V and 1 %/V above, so 0.02 x 0.33 V = 0.66 % at 2.97 V beats 0.33 % at 3.63 V
+    ngspice_sweep(tmp_path / "vbias_supply_avdd.txt", 2.97, 3.63, 3.3, 0.02, 0.01)
+    # DVDD: 0.5 %/V below 1.2 V and 2 %/V above, so 0.02 x 0.12 V = 0.24 % at 1.32 V beats 0.06 % at 1.08 V
+    ngspice_sweep(tmp_path / "vbias_supply_dvdd.txt", 1.08, 1.32, 1.2, 0.005, 0.02)
+    figures = vb.post_supply(tmp_path)
+    assert figures == {"fs_change_pct": pytest.approx(0.66, rel=1e-6), "dvdd_change_pct": pytest.approx(0.24, rel=1e-6)}
+
+
 # SETTLING
 def exponential(start, final, origin, tau, stop, step):
     times = [k * step for k in range(int(round(stop / step)))] + [stop]
@@ -437,6 +473,24 @@ def test_settle_time_from_either_side_and_after_a_late_exit(start):
     times, values = exponential(start, 1.0, 0.0, 1e-6, 100e-6, 0.01e-6)
     values = [2.0 if 30e-6 <= t < 31e-6 else value for t, value in zip(times, values)]
     assert vb.settle_time(times, values, 1.0, 0.0, 0.0, 100e-6) * 1e6 == pytest.approx(31.0, abs=0.011)
+
+
+def test_settled_from_the_first_sample_counts_from_that_sample():
+    # far off until 5 us, then inside the band; the window opens at 5.2 us, so its first sample
+    # is the one at 5.5 us, 3.5 us after the origin at 2 us
+    times = [k * 0.5e-6 for k in range(41)]
+    values = [0.5 if t < 5e-6 else 1.0005 for t in times]
+    assert vb.settle_time(times, values, 1.0, 2e-6, 5.2e-6, 20e-6) == pytest.approx(3.5e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["from below", "from above"])
+def test_settle_crossing_on_a_coarse_grid(sign):
+    # errors on a 1 us grid against a band of 1e-3: the last sample outside is -5e-3 at 3 us, the next
+    # -4e-4 at 4 us, so the edge is crossed at 3 + 1 x 4e-3 / 4.6e-3 = 3.869565 us, 2.869565 us after the origin
+    errors = [-1.0, -0.5, -0.1, -5e-3, -4e-4] + [0.0] * 6
+    times = [k * 1e-6 for k in range(11)]
+    values = [1.0 + sign * error for error in errors]
+    assert vb.settle_time(times, values, 1.0, 1e-6, 0.0, 10e-6) == pytest.approx(2.869565e-6, rel=1e-6)
 
 
 def test_settled_before_the_origin_gives_zero():
@@ -668,13 +722,16 @@ def test_rout_post_needs_both_settings(tmp_path):
     freq = frequencies()
     wrdata(tmp_path / "vbias_rout_vbias.txt", "z", [(f, 440.0) for f in freq])
     wrdata(tmp_path / "vbias_rout_vcasc.txt", "z", [(f, 1000.0) for f in freq])
-    write(tmp_path / "vbias_rout_step.txt", [" time vline vbg", *(f" {k * 1e-8:.9e} 0.79 1.04" for k in range(1101))])
+    # 0.78 V until 1 us, then 0.7925 V for 0.5 us and 0.79 V: 2.5 mV past a step of 10 mV
+    step = [0.78 if k < 100 else 0.7925 if k < 150 else 0.79 for k in range(1101)]
+    write(tmp_path / "vbias_rout_step.txt", [" time vline vbg", *(f" {k * 1e-8:.9e} {v} 1.04" for k, v in enumerate(step))])
     write(tmp_path / "vbias_rout.txt", ["ac 1.04 1.04", "dc 4 0.79 1.04"])
     with pytest.raises(vb.FigureError, match="not 3 and 4"):
         vb.post_rout(tmp_path)
     write(tmp_path / "vbias_rout.txt", ["ac 1.04 1.04", "dc 4 0.79 1.04", "dc 3 0.78 1.04"])
     figures = vb.post_rout(tmp_path)
-    assert figures["rout_max_ohm"] == 440.0 and figures["rcasc_max_ohm"] == 1000.0 and figures["overshoot_pct"] == 0.0
+    assert figures["rout_max_ohm"] == 440.0 and figures["rcasc_max_ohm"] == 1000.0
+    assert figures["overshoot_pct"] == pytest.approx(25)
     write(tmp_path / "vbias_rout.txt", ["ac 1.04 2.9", "dc 4 0.79 1.04", "dc 3 0.78 1.04"])
     with pytest.raises(vb.FigureError, match="vbias_rout: vbg is 2.9 V at the operating point of the vcasc impedance"):
         vb.post_rout(tmp_path)
@@ -684,10 +741,27 @@ def test_rout_post_needs_both_settings(tmp_path):
 
 
 # OWN RUN
-def test_decks_run_on_a_behavioural_generator(tmp_path):
+def test_decks_run_on_a_behavioural_generator(tmp_path, monkeypatch):
     cell = tmp_path / "vbias.spice"
     cell.write_text(STAND_IN)
+    (tmp_path / "icell.spice").write_text(STAND_IN_CELL)
+    monkeypatch.setattr(vb, "NETLISTS", tmp_path)
     results = vb.run_own(point(), "tt", cell, tmp_path / "runs", names=("vbias_quiescent", "vbias_kick"))
+
+    # 50 uA + 1 uA x 7 at setting 7
     assert results["vbias_quiescent"]["iavdd_ua"] == pytest.approx(57)
     assert results["vbias_quiescent"]["iavdd_setting"] == 7
-    assert results["vbias_kick"]["gm_us"] > 0 and results["vbias_kick"]["kick_up_lsb"] >= 0
+
+    # The cell sinks 10 uA/V x 0.79 V = 7.9 uA. Row_n falls by DVDD, 1.2 V, through 255 x 20 fF = 5.1 pF:
+    # vbias: 1.2 V x 5.1 pF / (1 + 5.1 + 33.9 pF) = 153 mV, tau 440 Ohm x 40 pF = 17.6 ns, so
+    #   153 mV x exp(-34.95 / 17.6) = 21.00 mV 35 ns after the middle of the 100 ps edge,
+    #   and 255 x 10 uS x 21.00 mV / 7.9 uA = 6.779 LSB; the step down by a quarter, 1.695 LSB
+    # vcasc: 1.2 V x 5.1 pF / (1 + 5.1 + 3.9 pF) = 612 mV, tau 1 kOhm x 10 pF = 10 ns, so
+    #   612 mV x exp(-34.95 / 10) = 18.57 mV
+    kick = results["vbias_kick"]
+    assert kick["gm_us"] == pytest.approx(10, rel=1e-4)
+    assert kick["kick_up_mv"] == pytest.approx(21.00, rel=1e-3) and kick["kick_down_mv"] == pytest.approx(21.00, rel=1e-3)
+    assert kick["kick_up_lsb"] == pytest.approx(6.779, rel=1e-3)
+    assert kick["kick_down_lsb"] == pytest.approx(1.695, rel=1e-3)
+    assert kick["kick_casc_up_mv"] == pytest.approx(18.57, rel=1e-3)
+    assert kick["kick_casc_down_mv"] == pytest.approx(18.57, rel=1e-3)

@@ -1,5 +1,6 @@
 import math
 import tomllib
+from fractions import Fraction
 
 import pytest
 
@@ -101,9 +102,35 @@ def test_tie_keeps_first(bound, value):
     assert result.where["corner"] == "ss_hot"
 
 
-def test_range_tie_across_limits_keeps_first():
-    result = worst.reduce(RANGE, samples((2.05e-3, "ff_cold"), (1.95e-3, "ss_hot")))
-    assert result.where["corner"] == "ff_cold"
+# 2.05 mA and 1.95 mA do not tie in binary (their margins differ in the last bits), so the tie
+# is taken at a power-of-two margin, which both subtractions give exactly.
+TIE_MARGIN = 2.0**-15
+NEAR_LOW = RANGE.min + TIE_MARGIN
+NEAR_HIGH = RANGE.max - TIE_MARGIN
+
+
+def test_range_tie_margins_are_equal_in_binary():
+    exact = Fraction(TIE_MARGIN)
+    assert Fraction(NEAR_LOW) - Fraction(RANGE.min) == exact
+    assert Fraction(RANGE.max) - Fraction(NEAR_HIGH) == exact
+    assert worst.margin(RANGE, NEAR_LOW) == worst.margin(RANGE, NEAR_HIGH) == TIE_MARGIN
+
+
+@pytest.mark.parametrize("first, second", [(NEAR_HIGH, NEAR_LOW), (NEAR_LOW, NEAR_HIGH)])
+def test_range_tie_across_limits_keeps_first(first, second):
+    result = worst.reduce(RANGE, samples((first, "ff_cold"), (second, "ss_hot")))
+    assert (result.value, result.where["corner"]) == (first, "ff_cold")
+    assert result.margin == TIE_MARGIN
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("toward, expected", [(RANGE.max, "ff_cold"), (0.0, "ss_hot")])
+def test_range_one_step_off_the_tie(order, toward, expected):
+    # one float step toward the high limit makes the high-side sample the worse, one step away the better
+    off = math.nextafter(NEAR_HIGH, toward)
+    assert (worst.margin(RANGE, off) < TIE_MARGIN) is (expected == "ff_cold")
+    result = worst.reduce(RANGE, samples((off, "ff_cold"), (NEAR_LOW, "ss_hot"))[::order])
+    assert result.where["corner"] == expected
 
 
 # GARBLED SAMPLES
