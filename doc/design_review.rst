@@ -149,7 +149,7 @@ The second review read the plan and the specification without simulating. We ran
 Faults of the drawn Vbias generator
 -----------------------------------
 
-The drawn generator showed faults that the plan did not foresee. G1 to G3 have their fixes below; the coupling of its switching nets into the core is the next repair and is not in this table yet.
+The drawn generator showed faults that the plan did not foresee. G1 to G3 have their fixes below. The coupling of its switching nets into the core is the next repair and is not in this table yet.
 
 .. list-table::
    :header-rows: 1

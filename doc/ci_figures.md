@@ -93,3 +93,25 @@ Two runs of `bash .ci/run` on clean clones of commit 01f9ab8, each with an empty
 | tests (463 passed, 4 listed misses) | 48 s | 53 s |
 | signoff | 9 s | 18 s |
 | total | 110 s | 159 s |
+
+## After the Vbias generator's live-state repair
+
+One run of `bash .ci/run` on a clean clone of commit 7d35972 with `env -i PATH=/usr/local/bin:/usr/bin:/bin`, an empty HOME and `CI=true`, under `taskset -c 0,1` and `/usr/bin/time -v`. A second clone ran the same way on cores 2 and 3 at the same time. It ended with SIGNOFF OPEN and exit 0, and the HOME folder stayed empty.
+
+| stage | 2 cores |
+|---|---|
+| python packages (new venv) | 25 s |
+| start point | 43 s |
+| size record (both stages) | 82 s |
+| netlists, layouts, benches | 1 s |
+| tests (717 passed, 4 listed misses) | 74 s |
+| signoff (icell, icell_dummy and vbias, 39 spec items, the worst_swapped fault) | 1,568 s |
+| total | 1,793 s |
+
+The whole run took 3,386 CPU-seconds of user time and 39 of system time. The generator's benches took 3,076 of them: each of its 66 run folders was timed from its deck to its newest file, with one run a core, by
+
+    cd build/signoff/csdac8/spec && for d in vbias_*/*/; do echo $(( $(stat -c %Y $(ls -td $d* | head -1)) - $(stat -c %Y ${d}run.sp) )); done | awk '{t += $1} END {print t}'
+
+The spec check's 1,564 s on 2 cores is 3,128 CPU-seconds, which that sum and the unit cell's 29 account for. The start-up bench's 9 runs are 2,595 of the 3,076, against the 900 that the architecture's CI table gives the generator's benches (the Vbias generator's design note, section CI cost, and `pacsink:budget:vbias_ci_cost`).
+
+The second clone was of commit 0d05e75, which adds the tests for the surviving mutants and registers the nine mutant patches with the sign-off's faults check. It ended with SIGNOFF OPEN and exit 0 in 1,880 s on cores 2 and 3 (3,522 CPU-seconds of user time): tests 74 s (781 passed, 4 listed misses) and signoff 1,650 s, of which the faults check took 82 s for its 10 patched copies.

@@ -97,7 +97,7 @@ ngspice needed three things to run these ramps with the npn's self-heating on, a
 
 ## Live state
 
-Every deck that holds the generator prints vbg beside its figures, at each operating point and at the end of each transient, and its post fails with the message `BENCH: vbg is V V at WHERE, outside the live state's 0.95 to 1.15 V, so the generator is not running as designed` when vbg lies outside `VBG_LIVE_V` in pacsink/vbias_benches.py, so a run in another state gives an error and never a figure. The window is written there once. vbg stayed within 1.035 to 1.047 V in own runs over the three corners, -40 to 125 C, AVDD 2.97 to 3.63 V and all 8 settings; the saturated state holds vbg near AVDD (2.95 V and more) and the dead one near 0 V, so a window of 0.1 V either side of the live range separates the three with room for the spread that mismatch adds. The window caught two other states during this repair: vbg creeping at 0.45 to 0.58 V behind a start-up that let go early, and the start-up's oscillation on the extracted cell (vbg 1.705 V at the end of a ramp), both in the section Start-up.
+Every deck that holds the generator prints vbg beside its figures, at each operating point and at the end of each transient, and its post fails with the message `BENCH: vbg is V V at WHERE, outside the live state's 0.95 to 1.15 V, so the generator is not running as designed` when vbg lies outside `VBG_LIVE_V` in pacsink/vbias_benches.py, so a run in another state gives an error and never a figure. The window is written there once. vbg stayed within 1.035 to 1.047 V in own runs over the three corners, -40 to 125 C, AVDD 2.97 to 3.63 V and all 8 settings. The saturated state holds vbg near AVDD (2.95 V and more) and the dead one near 0 V, so a window of 0.1 V either side of the live range separates the three with room for the spread that mismatch adds. The window caught two other states during this repair: vbg creeping at 0.45 to 0.58 V behind a start-up that let go early, and the start-up's oscillation on the extracted cell (vbg 1.705 V at the end of a ramp), both in the section Start-up.
 
 Operating points start from nodesets of the live state (`LIVE_NODES_V`, from an own operating point of the extracted cell at tt, 27 C, 3.3 V, setting 4, code 255), with the nodes that hang from AVDD given as their drop below the run's AVDD, and with the npn's self-heating on. The tests of the window are in tests/test_vbias_benches.py: a vbg just inside and just outside each edge, a missing and a garbled value, and the run forced into the saturated state above.
 
@@ -185,19 +185,19 @@ The layout of this point is clean in DRC and LVS and extracts in the same run: 1
 
 The architecture's CI table gives the generator's benches 900 CPU-seconds on 2 cores. They do not fit, and the budget stands on the pending list as `pacsink:budget:vbias_ci_cost`.
 
-In the sign-off run of the Figures section (8 cores, with up to six own ngspice runs of the ramp study below beside it), the generator's 66 bench runs took these times, each read as the time from its deck's writing to its last output file, one run a core:
+In a run of `bash .ci/run` on a clean clone of commit 7d35972 under `taskset -c 0,1` (the CI figures note), the generator's 66 bench runs took these times, each read as the time from its deck's writing to its newest file in its run folder, with two runs at a time on the 2 cores, so each run had a core of its own:
 
-| bench | runs | seconds |
+| bench | runs | CPU-seconds |
 |---|---|---|
-| vbias_startup | 9 | 2,804 |
-| vbias_quiescent | 27 | 206 |
-| vbias_fullscale | 3 | 142 |
-| vbias_rout | 9 | 76 |
-| vbias_kick | 9 | 75 |
-| vbias_supply | 9 | 44 |
-| all | 66 | 3,347 |
+| vbias_startup | 9 | 2,595 |
+| vbias_quiescent | 27 | 180 |
+| vbias_fullscale | 3 | 139 |
+| vbias_kick | 9 | 63 |
+| vbias_rout | 9 | 62 |
+| vbias_supply | 9 | 37 |
+| all | 66 | 3,076 |
 
-CI_TWO_CORES
+The sign-off's spec check took 1,564 s on the 2 cores, or 3,128 CPU-seconds, of which the unit cell's 54 runs took 29, so the sum of the run folders accounts for the whole of it.
 
 The start-up bench is most of it, and its 1 ms ramps are most of that: in the run at tt and 27 C the eight 1 ms ramps took 92,600 of the 112,470 time points (steps of at most 100 ns over 1.15 ms), the sixteen 1 us ramps 18,400 and the setting change 1,500. In the schematic run at tt a 1 ms ramp took about 12 s and a 1 us ramp about 2.5 s. Three attempts to take longer steps on the 1 ms ramp, in own runs of the schematic start-up bench at the three locked corners at the design point before the start-up sense (a study script that patched the bench's step table, not kept):
 
@@ -205,4 +205,4 @@ The start-up bench is most of it, and its 1 ms ramps are most of that: in the ru
 2. The same with option itl4=100 (100 Newton iterations a time point in place of 10): the same stops at the same times.
 3. Steps of at most 250 ns, gear with trtol 1: tt and ss_hot ran through with the same figures as at 100 ns (60.95 and 75.80 us for the 1 us ramps, 0 us for the 1 ms ramp) in 108 and 119 s in place of about 157 s, and ff_cold stopped on xqsmall at 0.93 ms.
 
-Even a free 1 ms ramp leaves the 1 us ramps, the change and the other five benches at about 1,300 of the 3,347 seconds above, so the budget is out of reach without dropping a ramp, setting, corner or temperature, which the repair does not allow. A lever not tried yet is one warm sweep over AVDD in place of the quiescent bench's 27 operating points, which needs the row's supplies stepped inside the deck; it saves at most its 206 seconds.
+Even a free 1 ms ramp leaves the 1 us ramps, the change and the other five benches at about 1,200 of the 3,076 CPU-seconds above, so the budget is out of reach unless a ramp, setting, corner or temperature is dropped, and none is. A lever not tried yet is one warm sweep over AVDD in place of the quiescent bench's 27 operating points, which needs the row's supplies stepped inside the deck; it saves at most its 180 CPU-seconds.
