@@ -288,7 +288,7 @@ def record(command, args, result, point, worsts, evaluator, elapsed, path):
     """A short markdown record of one run of the command."""
     path = design.relative(path)
     lines = ["# Sizing run", "", f"Made by `{command}` in {elapsed:.0f} s with {evaluator.workers} ngspice runs at a time "
-             f"({evaluator.count} runs, the rest from the cache). The point was written to `{design.relative(path)}`.", ""]
+             f"({evaluator.count} runs, the rest from the cache). The point was written to `{path}`.", ""]
     if result is not None:
         least = search.least_infeasible(result.evaluations)
         lines += [f"NSGA-II with seed {result.seed} evaluated {len(result.evaluations)} points. "
