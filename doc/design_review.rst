@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The findings R1 to R11 below come from the design review of the plan, held before any block was built, and R12 to R16 from its second round after the first drawn cell. A second reading of the plan and the specification gave the cases S1 to S3, and the drawn Vbias generator the faults G1 to G3. For each finding we keep the failing case, its severity, the fix in the design and the test, run or sign-off row that covers it. A row whose cover is still to be built names the planned bench and has its own row in ``signoff/pending``.
+The findings R1 to R11 below come from the design review of the plan, held before any block was built, and R12 to R16 from its second round after the first drawn cell. A second reading of the plan and the specification gave the cases S1 to S3, and the drawn Vbias generator the faults G1 to G4. For each finding we keep the failing case, its severity, the fix in the design and the test, run or sign-off row that covers it. A row whose cover is still to be built names the planned bench and has its own row in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -149,7 +149,7 @@ The second review read the plan and the specification without simulating. We ran
 Faults of the drawn Vbias generator
 -----------------------------------
 
-The drawn generator showed faults that the plan did not foresee. G1 to G3 have their fixes below. The coupling of its switching nets into the core is the next repair and is not in this table yet.
+The drawn generator showed faults that the plan did not foresee. G1 to G3 have their fixes below. G4, the coupling of its switching nets into the core, is open.
 
 .. list-table::
    :header-rows: 1
@@ -175,6 +175,11 @@ The drawn generator showed faults that the plan did not foresee. G1 to G3 have t
      - high
      - Larger compensation with a lower zero resistance (Rzero 70 um, three Czero of 63.2 um a side), a larger replica filter capacitor (Cfilter 63.2 um a side) with a shorter filter resistor (15 segments), a stronger level shift into the filter (Mshift_sink 4 um) and a sharper setting edge (Mpullup 2 um long). The sizing search was run again from these sizes.
      - runs/vbias_loop.md (``make loop-report``) now runs every setting step 0 to 1 up to 6 to 7 and 1 to 0 at all 9 conditions on the schematic: at least 48.6 degrees and at most 23.9% overshoot. The study that chose the compensation is in the generator's design note, section Loop compensation.
+   * - G4
+     - The extracted generator's kick leaves 7.47 LSB 35 ns after 0 to 255 (vbias_kick_up_lsb), so the settling row is missed; the search's one-cell model does not show it.
+     - high
+     - open
+     - ``csdac8:spec:settling``
 
 Requirements carried to blocks not built yet
 --------------------------------------------

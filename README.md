@@ -15,7 +15,7 @@ The unit cell (`icell`) stacks an hv NMOS sink (gate on vbias), a switch driven 
 
 ## State
 
-The unit cell and its row-end dummy are drawn from the design point of the sizing search (sink 6.95/1.6 um, switch 6.85/0.45 um, cascode 2.5/0.9 um, vcasc 0.73 V above vbias), clean in the kit's DRC and in LVS, and extracted. The search meets every row it holds over the corners, and the extracted unit cell meets its own rows for the unit current at 1.3 V, the drain margin of the sink, the off current, the supply-order hold, the load bow and its iout capacitance (3.46 fF at worst against 3.7 fF). It misses its output impedance above 2.8 V (avalanche in the hv cascode), its output impedance at 0.77 V at ff and at tt and 125 C, and the unit current at AVDD. These rows are recorded out of reach after three attempts each and stand on the pending list with their figures. The Vbias generator (`vbias`: a Brokaw bandgap of npn13G2 devices converted to a current in rppd, eight settings, a replica loop of three unit cells and a vcasc generator) is sized by its own search stage, drawn, and clean in DRC and LVS. A lift diode under the collector cascodes removes the bandgap's saturated second state, the start-up senses the core's own current, and every bench post fails a run whose vbg lies outside the live state. On the extracted cell it starts at all 8 settings on every AVDD ramp at every locked corner and temperature and meets its trim, quiescent, supply and output-impedance rows. It misses the setting change at ss_hot by 0.7 us, and its kick and overshoot rows, where the switching nets of the drawn cell couple into its core. Its rows are listed in its design note (Vbias generator, section Figures), and those it misses stand on the pending list with their figures. Its benches take 3,076 CPU-seconds of sign-off on 2 cores, against the 900 of the CI plan. The matrix, the encoders and the assembled channel are not built yet. Every specification row, cell, fault, own check and view that is still missing stands in `signoff/pending` with its reason, and CI prints that list.
+The unit cell and its row-end dummy are drawn from the design point of the sizing search (sink 6.95/1.6 um, switch 6.85/0.45 um, cascode 2.5/0.9 um, vcasc 0.73 V above vbias), clean in the kit's DRC and in LVS, and extracted. The search meets every row it holds over the corners, and the extracted unit cell meets its own rows for the unit current at 1.3 V, the drain margin of the sink, the off current, the supply-order hold, the load bow and its iout capacitance (3.46 fF at worst against 3.7 fF). It misses its output impedance above 2.8 V (avalanche in the hv cascode), its output impedance at 0.77 V at ff and at tt and 125 C, and the unit current at AVDD. These rows are recorded out of reach after three attempts each and stand on the pending list with their figures. The Vbias generator (`vbias`: a Brokaw bandgap of npn13G2 devices converted to a current in rppd, eight settings, a replica loop of three unit cells and a vcasc generator) is sized by its own search stage, drawn, and clean in DRC and LVS. A lift diode under the collector cascodes removes the bandgap's saturated second state, the start-up senses the core's own current, and every bench post fails a run whose vbg lies outside the live state. On the extracted cell it starts at all 8 settings on every AVDD ramp at every locked corner and temperature and meets its trim, quiescent, supply and output-impedance rows. It misses the setting change at ss_hot by 0.7 us, and its kick and overshoot rows, where the switching nets of the drawn cell couple into its core. Its kick already makes the 0 to 255 step miss the settling row: 7.47 LSB 35 ns after the step (vbias_kick_up_lsb) against 0.5 LSB at 40 ns. Its rows are listed in its design note (Vbias generator, section Figures), and those it misses stand on the pending list with their figures. Its benches take 3,076 CPU-seconds of sign-off on 2 cores, against the 900 of the CI plan. The matrix, the encoders and the assembled channel are not built yet. Every specification row, cell, fault, own check and view that is still missing stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Set-up
 
